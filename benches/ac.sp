@@ -1,0 +1,51 @@
+rudbioamp closed-loop gain and band corners
+.include ../cells/rudbioamp.spice
+.param vdd=1.8 vcm=0.8
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 10k
+
+* ELECTRODES
+Vinp inp_src 0 dc {vcm} ac 0.5
+Vinn inn_src 0 dc {vcm} ac -0.5
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* PINS
+* Reset holds the control logic in normal mode with settle off, so the operating point is defined.
+Vrst rst_src 0 0
+Rrst rst_src rst_n 1k
+Vclk clk_src 0 0
+Rclk clk_src clk 1k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vmode mode_src 0 0
+Rmode mode_src mode 1k
+Vts ts_src 0 {vcm}
+Rts ts_src tstep 1k
+
+* LOAD
+Cload out vss 4p
+
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+
+.control
+op
+let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
+let error = 1000*max(error, abs(v(out) - v(vcm_src)))
+let offset_mv = 1000*(v(out) - v(vcm_src))
+echo "op_error_mv = $&error"
+echo "out_offset_mv = $&offset_mv"
+if error > 50
+  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+else
+  ac dec 10 1e-6 10meg
+  meas ac gain_db find vdb(out) at=1k
+  meas ac f_low_hz when vdb(out)=gain_db-3 rise=1
+  meas ac f_high_hz when vdb(out)=gain_db-3 fall=last
+end
+.endc
+.end

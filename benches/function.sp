@@ -1,0 +1,50 @@
+rudbioamp whole-circuit transient at 1 kHz
+.include ../cells/rudbioamp.spice
+.param vdd=1.8 vcm=0.8 offset=0.3 amplitude=10m
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 10k
+
+* ELECTRODES
+* The sine starts once the reset-release settle pulse is over, so Cin stores only the electrode offset.
+Vinp inp_src 0 sin({vcm+offset} {amplitude} 1k 50u)
+Vinn inn_src 0 {vcm}
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* PINS
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
+Rrst rst_src rst_n 1k
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+Rclk clk_src clk 1k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vmode mode_src 0 0
+Rmode mode_src mode 1k
+Vts ts_src 0 {vcm}
+Rts ts_src tstep 1k
+
+* LOAD
+Cload out vss 4p
+
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+
+.control
+op
+let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
+let error = 1000*max(error, abs(v(out) - v(vcm_src)))
+echo "op_error_mv = $&error"
+if error > 50
+  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+else
+  save inp inn out vdd#branch
+  tran 100n 2m 0 2u
+  set wr_singlescale
+  set wr_vecnames
+  wrdata function.txt v(inp) v(inn) v(out) i(vdd)
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+rudbioamp loop gain at the output, Tian double injection
+.include ../cells/rudbioamp.spice
+.param vdd=1.8 vcm=0.8 cload=4p select=0
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 10k
+
+* ELECTRODES
+Vinp inp_src 0 {vcm}
+Vinn inn_src 0 {vcm}
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* PINS
+Vrst rst_src 0 0
+Rrst rst_src rst_n 1k
+Vclk clk_src 0 0
+Rclk clk_src clk 1k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vmode mode_src 0 0
+Rmode mode_src mode 1k
+Vts ts_src 0 {vcm}
+Rts ts_src tstep 1k
+
+* INJECTION
+* The first run drives the series source, the second the shunt current source.
+Vinject out ota_out dc 0 ac {1-select}
+Iinject vss out dc 0 ac {select}
+
+* LOAD
+Cload out vss {cload}
+
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n ota_out out rudbioamp_open
+
+.control
+op
+let error = max(abs(v(xdut.sump) - v(vcm_src)), abs(v(xdut.sumn) - v(vcm_src)))
+let error = 1000*max(error, abs(v(out) - v(vcm_src)))
+echo "op_error_mv = $&error"
+if error > 50
+  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+else
+  ac dec 50 100 100meg
+  let driven = v(ota_out)
+  let returned = v(out)
+  alterparam select=1
+  reset
+  ac dec 50 100 100meg
+  let current = i(vinject)
+  let tv = -ac1.driven/ac1.returned
+  let ti = current/(1 - current)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac crossover when loop_db=0
+  meas ac phase_c find loop_deg at=crossover
+  let fc_khz = crossover/1000
+  let pm = 180 + phase_c
+  echo "fc_khz = $&fc_khz"
+  if crossover > 30e3 and crossover < 300e3
+    echo "pm_deg = $&pm"
+  else
+    echo "crossover outside 30 to 300 kHz, so the phase margin does not count"
+  end
+  meas ac loop_1k_db find loop_db at=1k
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+rudbioamp power-up and enable
+.include ../cells/rudbioamp.spice
+.param vdd=1.8 vcm=0.8 ramp=1
+
+* SUPPLIES
+* The first run ramps VDD and VCM together in 10 us, the second starts with them up and raises EN.
+Vdd vdd_src 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+Rdd vdd_src vdd 1
+Vss vss 0 0
+Vcm vcm_src 0 dc {vcm} pwl(0 {vcm*(1-ramp)} 10u {vcm})
+Rcm vcm_src vcm 10k
+
+* ELECTRODES
+Rinp vcm_src inp 1k
+Rinn vcm_src inn 1k
+
+* PINS
+* Each pin follows the supply ramp. RST_N is released once VDD and VCM are final.
+Vclock clock 0 pulse(0 1 0.5u 1n 1n 499n 1u)
+Benable enable 0 v = v(vdd_src) * (ramp > 0.5 ? 1 : (time > 40u ? 1 : 0))
+Breset reset 0 v = v(vdd_src) * (time > 12u ? 1 : 0)
+Bclk clk_src 0 v = v(vdd_src) * v(clock)
+Rclk clk_src clk 1k
+Rrst reset rst_n 1k
+Ren enable en 1k
+Rmode vss mode 1k
+Rts vcm_src tstep 1k
+
+* LOAD
+Cload out vss 4p
+
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+
+.control
+* operating point of the normal state, with every source at its final value
+op
+let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
+let error = 1000*max(error, abs(v(out) - v(vcm_src)))
+echo "op_error_mv = $&error"
+let op_idd = -i(vdd)
+let op_vbp = v(xdut.xopen.xcore.vbp)
+let op_sump = v(xdut.xopen.sump)
+let op_sumn = v(xdut.xopen.sumn)
+let op_out = v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out
+if error > 50
+  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+else
+  save vdd#branch xdut.xopen.xcore.vbp xdut.xopen.sump xdut.xopen.sumn out
+  tran 10n 80u 0 20n
+  wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
+  alterparam ramp=0
+  reset
+  tran 10n 100u 0 20n
+  wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
+end
+.endc
+.end

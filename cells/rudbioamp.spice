@@ -1,0 +1,29 @@
+.include core.spice
+.include pseudo_res.spice
+.include switches.spice
+.include ../build/rudbio_ctrl.spice
+
+.subckt rudbioamp_open vdd vss inp inn vcm tstep en mode clk rst_n ota_out out
+* ANALOG
+XCORE vdd vss en inp inn vcm ct_b sump sumn ota_out out settle_out core
+XRP sump vcm pseudo_res
+XRN sumn out pseudo_res
+XSW vdd vss vcm inp inn tstep ct_b sump sumn out park inject hold settle settle_out switches
+
+* CONTROL
+XCTRL clk rst_n en mode park inject hold settle settle_out vdd vss rudbio_ctrl
+
+* WIRE LOADS
+CW1 sump vss 10f $ wire load, switch and pseudo-resistor taps
+CW2 sumn vss 10f $ wire load
+CW3 out vss 30f $ wire load, route to the ADC
+CW4 inp vss 50f $ wire load, route from the pad
+CW5 inn vss 50f $ wire load
+CW6 vcm vss 50f $ wire load
+CW7 tstep vss 20f $ wire load
+CW8 ct_b vss 10f $ wire load
+.ends
+
+.subckt rudbioamp vdd vss inp inn vcm tstep en mode clk rst_n out
+XOPEN vdd vss inp inn vcm tstep en mode clk rst_n out out rudbioamp_open
+.ends

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+TOP = "rudbio_ctrl"
+PORTS = ["clk", "rst_n", "en", "mode", "park", "inject", "hold", "settle", "settle_out"]
+SUPPLY = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
+YOSYS_TIMEOUT = 600
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELL_DIR = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBERTY = CELL_DIR / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELL_SPICE = CELL_DIR / "spice/sky130_fd_sc_hd.spice"
+
+# lpflow cells carry extra supplies and probe cells are for debug, so abc must not pick them
+DONT_USE = "-dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*"
+
+
+def fail(message):
+    sys.exit(f"synth_spice: {message}")
+
+
+def run_yosys(source, json_path, reader):
+    script = "; ".join([
+        f"{reader} {source}",
+        f"synth -top {TOP} -flatten",
+        "select -assert-none t:$_DLATCH* t:$_SR_*",
+        f"dfflibmap -liberty {LIBERTY} {DONT_USE}",
+        f"abc -liberty {LIBERTY} {DONT_USE}",
+        "opt",
+        "clean",
+        "hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
+        "insbuf -buf sky130_fd_sc_hd__buf_2 A X o:*",
+        f"read_liberty -lib {LIBERTY}",
+        "check -assert",
+        f"write_json {json_path}",
+    ])
+    env = dict(os.environ, TMPDIR="/tmp")
+    try:
+        result = subprocess.run(["yosys", "-p", script], env=env, capture_output=True,
+                                text=True, timeout=YOSYS_TIMEOUT)
+    except FileNotFoundError:
+        fail("yosys not found")
+    except subprocess.TimeoutExpired:
+        fail(f"yosys timed out after {YOSYS_TIMEOUT} s")
+    return result.returncode, result.stdout + result.stderr
+
+
+def kit_cells():
+    text = re.sub(r"\n\+", " ", CELL_SPICE.read_text())
+    cells = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            cells[words[1]] = words[2:]
+    if not cells:
+        fail(f"no .subckt lines in {CELL_SPICE}")
+    return cells
+
+
+def spice_safe(name):
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    return name if name[:1].isalpha() or name[:1] == "_" else "n" + name
+
+
+def convert(netlist, cells, source):
+    module = netlist["modules"][TOP]
+    ports = module["ports"]
+    for port in PORTS:
+        if port not in ports:
+            fail(f"port {port} missing from the synthesised netlist")
+        if len(ports[port]["bits"]) != 1:
+            fail(f"port {port} is not one bit wide")
+    extra = sorted(set(ports) - set(PORTS))
+    if extra:
+        fail(f"unexpected ports {extra}")
+
+    # NET NAMES
+    names = {}
+    used = {"vdd", "vss"}
+    for port in PORTS:
+        bit = ports[port]["bits"][0]
+        if bit in names:
+            fail(f"ports {names[bit]} and {port} share one net")
+        names[bit] = port
+        used.add(port)
+    for netname, net in sorted(module["netnames"].items()):
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in names and not net.get("hide_name"):
+                name = netname if len(net["bits"]) == 1 else f"{netname}[{index}]"
+                name = spice_safe(name)
+                while name in used:
+                    name += "_"
+                names[bit] = name
+                used.add(name)
+    for net in module["netnames"].values():
+        for bit in net["bits"]:
+            if isinstance(bit, int) and bit not in names:
+                names[bit] = f"net{bit}"
+
+    def net_of(bit, where):
+        if bit == "0":
+            return "vss"
+        if bit == "1":
+            return "vdd"
+        if bit not in names:
+            fail(f"{where} is on an undefined or unnamed net ({bit})")
+        return names[bit]
+
+    # CELL INSTANCES
+    lines = []
+    counts = {}
+    for number, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in cells:
+            fail(f"cell {kind} ({cell_name}) is not in {CELL_SPICE}")
+        instance = f"X{number}" if cell.get("hide_name") else "X" + spice_safe(cell_name)
+        nodes = []
+        for pin in cells[kind]:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif pin in cell["connections"]:
+                bits = cell["connections"][pin]
+                if len(bits) != 1:
+                    fail(f"pin {pin} of {cell_name} is {len(bits)} bits wide")
+                nodes.append(net_of(bits[0], f"pin {pin} of {cell_name}"))
+            elif netlist["modules"].get(kind, {}).get("ports", {}).get(pin, {}).get("direction") == "output":
+                nodes.append(f"{instance}_{pin}_open")
+            else:
+                fail(f"pin {pin} of {cell_name} ({kind}) is not connected")
+        lines.append(f"{instance} {' '.join(nodes)} {kind}")
+        counts[kind] = counts.get(kind, 0) + 1
+
+    header = [
+        f"* Generated by rtl/synth_spice.py from {source} with Yosys, do not edit.",
+        "* Kit cells are not included here, so load sky130_fd_sc_hd.spice beside it.",
+        "* Cells: " + ", ".join(f"{kind.replace('sky130_fd_sc_hd__', '')} {count}"
+                                for kind, count in sorted(counts.items())),
+        f".subckt {TOP} {' '.join(PORTS)} vdd vss",
+    ]
+    return "\n".join(header + lines + [".ends", ""]), sum(counts.values())
+
+
+def main():
+    if len(sys.argv) != 3:
+        fail("usage: synth_spice.py <rtl.sv> <out.spice>")
+    source, output = sys.argv[1], Path(sys.argv[2])
+    for path in (Path(source), LIBERTY, CELL_SPICE):
+        if not path.is_file():
+            fail(f"{path} not found")
+
+    with tempfile.TemporaryDirectory(prefix="synth_spice_") as scratch:
+        json_path = Path(scratch) / f"{TOP}.json"
+        code, log = run_yosys(source, json_path, "read_slang")
+        if code != 0 and "No such command: read_slang" in log:
+            code, log = run_yosys(source, json_path, "read_verilog -sv -noautowire")
+        if code != 0:
+            sys.stderr.write(log[-4000:] + "\n")
+            fail(f"yosys failed on {source}")
+        netlist = json.loads(json_path.read_text())
+
+    if TOP not in netlist["modules"]:
+        fail(f"module {TOP} missing from the Yosys netlist")
+    text, total = convert(netlist, kit_cells(), source)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"synth_spice: {total} cells written to {output}")
+
+
+if __name__ == "__main__":
+    main()
