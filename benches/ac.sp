@@ -33,13 +33,10 @@ Cload out vss 4p
 XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 
 .control
-op
-let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
-let error = 1000*max(error, abs(v(out) - v(vcm_src)))
+.include op_check.inc
 let offset_mv = 1000*(v(out) - v(vcm_src))
-echo "op_error_mv = $&error"
 echo "out_offset_mv = $&offset_mv"
-if error > 50
+if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   ac dec 10 1e-6 10meg

@@ -34,24 +34,29 @@ Iinject vss out dc 0 ac {select}
 * LOAD
 Cload out vss {cload}
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n ota_out out rudbioamp_open
+* The wrapper gives the open top the same instance path as rudbioamp has in the other benches.
+.subckt loop_dut vdd vss inp inn vcm tstep en mode clk rst_n ota_out out
+XOPEN vdd vss inp inn vcm tstep en mode clk rst_n ota_out out rudbioamp_open
+.ends
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n ota_out out loop_dut
 
 .control
-op
-let error = max(abs(v(xdut.sump) - v(vcm_src)), abs(v(xdut.sumn) - v(vcm_src)))
-let error = 1000*max(error, abs(v(out) - v(vcm_src)))
-echo "op_error_mv = $&error"
-if error > 50
+.include op_check.inc
+if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   ac dec 50 100 100meg
   let driven = v(ota_out)
   let returned = v(out)
+  set first = $curplot
   alterparam select=1
   reset
+  if $op_gmin > 1
+    option gmin=1e-13
+  end
   ac dec 50 100 100meg
   let current = i(vinject)
-  let tv = -ac1.driven/ac1.returned
+  let tv = -{$first}.driven/{$first}.returned
   let ti = current/(1 - current)
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)

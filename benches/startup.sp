@@ -33,10 +33,7 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 
 .control
 * operating point of the normal state, with every source at its final value
-op
-let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
-let error = 1000*max(error, abs(v(out) - v(vcm_src)))
-echo "op_error_mv = $&error"
+.include op_check.inc
 let op_idd = -i(vdd)
 let op_vbp = v(xdut.xopen.xcore.vbp)
 let op_sump = v(xdut.xopen.sump)
@@ -45,7 +42,7 @@ let op_out = v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out
-if error > 50
+if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   save vdd#branch xdut.xopen.xcore.vbp xdut.xopen.sump xdut.xopen.sumn out
@@ -53,6 +50,9 @@ else
   wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   alterparam ramp=0
   reset
+  if $op_gmin > 1
+    option gmin=1e-13
+  end
   tran 10n 100u 0 20n
   wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
 end

@@ -33,11 +33,8 @@ Cload out vss {cload}
 XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 
 .control
-op
-let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
-let error = 1000*max(error, abs(v(out) - v(vcm_src)))
-echo "op_error_mv = $&error"
-if error > 50
+.include op_check.inc
+if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   save out

@@ -39,11 +39,8 @@ Rlin lin_src lin 100k
 Clin lin 0 100p
 
 .control
-op
-let error = max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src)))
-let error = 1000*max(error, abs(v(out) - v(vcm_src)))
-echo "op_error_mv = $&error"
-if error > 50
+.include op_check.inc
+if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   save out lin

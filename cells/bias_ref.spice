@@ -1,11 +1,11 @@
 .subckt bias_ref vdd vss en vbp
 * BETA MULTIPLIER
-XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ unit, gm/ID about 23 at I_ref, copied by the OTA's M6
+XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ unit, 22 nA/um gives gm/ID 24, IC under 0.1 (nfet table, tt, L 2), copied by M6
 XMN2A vbp n1 nr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ K = 4 units, body on vss so I_ref*R_B = UT ln K
 XMN2B vbp n1 nr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 XMN2C vbp n1 nr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
 XMN2D vbp n1 nr vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48
-XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit PMOS, diode on the R_B side keeps the loop gain under one
+XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit PMOS, 90 nA/um, gm/ID 12 (lvt table, L 4), diode on the R_B side keeps the loop gain under one
 XMP2 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMP1
 
 * R_B, FOURTEEN UNITS

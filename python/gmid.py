@@ -20,10 +20,9 @@ MODEL_LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # SWEEP SETTINGS
 DEVICES = {
-    "nfet_01v8": ("n", [0.5, 1, 2, 4, 8]),
-    "pfet_01v8_lvt": ("p", [0.5, 1, 2, 4, 8]),
-    "pfet_01v8": ("p", [0.5, 1, 2]),
-    "nfet_01v8_lvt": ("n", [0.5, 1, 2]),
+    "nfet_01v8": ("n", [0.15, 0.5, 1, 2, 4, 8, 20]),
+    "pfet_01v8_lvt": ("p", [0.35, 0.5, 1, 2, 4, 8]),
+    "pfet_01v8": ("p", [0.15, 0.5, 1, 2, 20]),
 }
 CORNERS = {"tt": 27.0, "ss": 0.0, "ff": 70.0}
 CORNER_ALIASES = {"ss_cold": "ss", "ff_hot": "ff"}

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. The findings below are the ones that held, each with the fix and the test or run that covers it. Findings R1 to R13 came from the first reading and S1 to S4 from a second one, which was taken into the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The OTA output and the bottom plate of Cf- were one net in the drawn core, so a probe at OUT broke only the load and the pseudo-resistor path. The measured loop crossed near the high-pass corner and hid the real crossover near 100 kHz.
+     - blocker
+     - The core brings ``ota_out`` and ``out`` out as separate ports. ``rudbioamp_open`` keeps them apart and ``rudbioamp`` joins them.
+     - ``loop`` bench at every corner and both loads. It prints ``pm_deg`` only when the crossover lies between 30 and 300 kHz.
+   * - R2
+     - With the K device's body on VSS, weak inversion gives I_ref R_B = UT ln K, so Gm2 = ln K / (n R_B). The planned unit count left R_C Gm2 near 0.7 and PM at ff_hot and 4 pF just under 60 degrees.
+     - major
+     - R_C is cut from the R_B unit and M6 copies the reference unit, with the count taken at the operating inversion level (six units against fourteen for R_B, because both devices sit in moderate inversion). Two M6 copies lift the second pole to sigma above 3.
+     - ``phase_margin`` row at every corner. PM with the tracking R_C against an ideal fixed one is compared outside CI (see the outside-CI notes).
+   * - R3
+     - During the 10 us supply ramp the pseudo-resistors pass nothing, so the summing nodes follow the capacitor divider to about 0.1 V and stay there for seconds.
+     - blocker
+     - ``rudbio_ctrl`` runs a settle pulse after reset release, EN rise and every mode change. It holds sump and sumn at VCM through T-switches with driven middle nodes and OUT at VCM through its own switch, with no unity-gain loop closed.
+     - ``startup`` row, whose figure includes sump, sumn and OUT.
+   * - R4
+     - A startup figure that compares the run with itself passes a dead reference, and a pfet_01v8 plus nfet_01v8 start-up leg needs about 1.68 V at ss_cold.
+     - major
+     - The startup figure compares supply current, vbp, sump, sumn and OUT with the operating point of the same corner. The start-up pull-up has its gate at full VDD, so it conducts at 1.62 V and 0 C.
+     - ``startup`` row at every corner. The planted fault that cuts the start-up leg is not built yet (listed).
+   * - R5
+     - The noise budget was worked at 27 C and nominal Cin. At ff_hot the flicker term, the noise gain and a 5e11 ohm pseudo-resistor brought the total to 7.7 uVrms.
+     - major
+     - Pseudo-resistor at least 1e12 ohm at ff_hot, flicker area sized with the mirror at 1.4 times the pair's area.
+     - ``noise`` row at every corner with each contributor's share, and the project row ``pseudo_res``.
+   * - R6
+     - ngspice puts gmin across every junction, so a biased junction on a summing node is a 1 pA source and gmin caps the pseudo-resistor near 1e12 ohm.
+     - major
+     - Every junction on a summing node sees millivolts (wells on their own terminals, T-switch middle nodes driven to VCM), and gmin is 1e-15 S.
+     - Operating-point check in every bench and ``f_low_hz`` of the ``ac`` bench. The gmin 1e-15 against 1e-16 comparison runs outside CI.
+   * - R7
+     - Tail headroom at ss_cold was 0.19 to 0.25 V, because the lvt threshold rises with ss and cold.
+     - major
+     - The pair sits in its own n-well on its common source and the tail works in weak inversion.
+     - Every row at ss_cold, and the crossing at ss, 0 C, 1.62 V outside CI.
+   * - R8
+     - The slew budget left out Cc, which M7 charges together with the load once M6 cuts off.
+     - minor
+     - Budget corrected. The step bench measures both edges.
+     - ``test_step`` row, worse edge.
+   * - R9
+     - The test-mode loop closes partly through the 10 kohm VCM source.
+     - minor, checked
+     - None. Only the three-unit imbalance between the two sides acts, worth about one degree.
+     - ``step`` bench, which runs with INP and INN open and VCM on 10 kohm.
+   * - R10
+     - MODE reaches the switches only through the clocked synchroniser, so with CLK idle or RST_N low the tester cannot enter test mode.
+     - minor
+     - The tester procedure runs CLK and releases RST_N from power-up, and the settle pulse after each mode change absorbs the park step.
+     - ``step`` bench, which follows the procedure.
+   * - R11
+     - A two-element pseudo-resistor reaches -54 to -69 dB HD3 at 0.8 Vpp.
+     - minor
+     - Four symmetric back-to-back elements.
+     - ``thd`` row.
+   * - R12
+     - A 1 MHz CLK with 1 ns edges puts a breakpoint in every microsecond.
+     - minor
+     - CLK is stopped in the THD deck. The function deck is 2 ms long with CLK running.
+     - CI wall time, recorded in the README.
+   * - R13
+     - pfet_01v8 switches have no overdrive at 0.8 V from 1.62 V at ss and 0 C.
+     - minor
+     - Switches that pass VCM-level signals use pfet_01v8_lvt with nfet_01v8, or lvt PMOS alone on the summing nodes.
+     - ``test_step`` row at ss_cold.
+   * - S1
+     - While settle holds the summing nodes, the first-stage output sits at the mirror's gate voltage, so M6 would sink about 40 times I_ref from VCM and pull the held nodes 0.2 V low.
+     - major
+     - M6's gate is clamped to VSS while the output is held (``settle_out``), so only M7's current flows into the hold. The summing nodes are released one cycle before the output.
+     - Project row ``settle_hold_current`` (at most 1 uA) at every corner.
+   * - S2
+     - Settle stores the live input on Cin and does not store the OTA offset, so after release OUT's baseline is off by 20 times the input at release plus 26 times the offset, for seconds.
+     - major
+     - Systematic offset removed by a 3.6% wider M4. The live-input and mismatch parts need a timed phase with the loop closed through a lower resistance after the hard settle, which is not built yet.
+     - Project rows ``settle_baseline`` (quiet and live input) and ``settle_baseline_mismatch``. Both are listed as unmet.
+   * - S3
+     - No settle count works over a 1 to 20 MHz CLK. At 20 MHz the count ends while VCM and the bias are still rising.
+     - major
+     - CLK is specified as 1 MHz plus or minus 10% whenever settle can run, and 20 MHz stays only as the logic's timing constraint. RST_N is released only after VDD and VCM are final.
+     - ``startup`` bench, which releases RST_N at 12 us after a 10 us ramp.
+   * - S4
+     - The tester procedure samples OUT from a pin, but OUT drives only 1 to 4 pF and a tester channel is 20 pF or more.
+     - minor
+     - The procedure reads the step through the chip's own ADC, with OUT loaded by at most 4 pF. No test buffer is added.
+     - ``step`` bench with 4 pF on OUT.

@@ -1,0 +1,113 @@
+import math
+
+import numpy as np
+import pytest
+
+import startup
+from waveform import DataError
+
+NAMES = ["time", "i(vdd)", "v(xdut.xopen.xcore.vbp)", "v(xdut.xopen.sump)", "v(xdut.xopen.sumn)", "v(out)"]
+FINAL = {"idd": 7e-6, "vbp": 1.24, "sump": 0.8, "sumn": 0.8, "out": 0.8}
+
+
+def approach(time, start, tau, final, begin=0.0):
+    # first-order approach from begin to final, starting at start
+    value = np.full_like(time, begin)
+    after = time >= start
+    value[after] = final + (begin - final) * np.exp(-(time[after] - start) / tau)
+    return value
+
+
+def record(path, taus, starts, clock=True):
+    time = np.linspace(0, 100e-6, 20001)
+    idd = approach(time, starts["idd"], taus["idd"], FINAL["idd"])
+    if clock:
+        # a charge spike at every rising clock edge, which only the period average removes
+        idd = idd + 50e-6 * (np.mod(time, 1e-6) < 20e-9)
+    columns = [time, -idd] + [approach(time, starts[name], taus[name], FINAL[name]) for name in ("vbp", "sump", "sumn", "out")]
+    lines = [" ".join(NAMES)] + [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def operating_point(path, idd_shift=0.0):
+    clock_mean = 50e-6 * 20e-9 / 1e-6  # the spikes' own mean, part of the running current
+    values = [FINAL["idd"] + clock_mean + idd_shift, FINAL["vbp"], FINAL["sump"], FINAL["sumn"], FINAL["out"]]
+    path.write_text("node op_idd op_vbp op_sump op_sumn op_out\n1 " + " ".join(f"{value:.9e}" for value in values) + "\n")
+    return path
+
+
+def expected(start, tau, band=0.05):
+    # a first-order approach from zero enters a 5% band after tau ln(20)
+    return start + tau * math.log(1 / band)
+
+
+def run(capsys, *argv):
+    startup.main([str(arg) for arg in argv])
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def slow(name, tau=2e-6):
+    taus = dict.fromkeys(FINAL, 1e-6)
+    taus[name] = tau
+    return taus
+
+
+def test_known_answer(tmp_path, capsys):
+    starts = dict.fromkeys(FINAL, 10e-6)
+    ramp = record(tmp_path / "ramp.txt", slow("out", 4e-6), starts)
+    enable = record(tmp_path / "enable.txt", slow("vbp", 3e-6), dict.fromkeys(FINAL, 40e-6))
+    figures = run(capsys, ramp, enable, operating_point(tmp_path / "op.txt"), "--enable-at", 40e-6)
+    assert figures["settle_us"] == pytest.approx(expected(10, 4), abs=0.02)
+    assert figures["settle_out_us"] == pytest.approx(expected(10, 4), abs=0.02)
+    assert figures["en_settle_us"] == pytest.approx(expected(0, 3), abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [("sump", "out"), ("out", "sump")])
+def test_worst_signal_in_both_orders(tmp_path, capsys, first, second):
+    taus = dict.fromkeys(FINAL, 1e-6)
+    taus[first], taus[second] = 2e-6, 5e-6
+    starts = dict.fromkeys(FINAL, 10e-6)
+    ramp = record(tmp_path / "ramp.txt", taus, starts)
+    enable = record(tmp_path / "enable.txt", taus, dict.fromkeys(FINAL, 40e-6))
+    figures = run(capsys, ramp, enable, operating_point(tmp_path / "op.txt"), "--enable-at", 40e-6)
+    assert figures["settle_us"] == pytest.approx(expected(10, 5), abs=0.02)
+    assert figures[f"settle_{second}_us"] > figures[f"settle_{first}_us"]
+
+
+def test_dead_reference_fails(tmp_path):
+    # the run settles on itself, but 20% below the operating point's current
+    ramp = record(tmp_path / "ramp.txt", slow("out"), dict.fromkeys(FINAL, 10e-6))
+    enable = record(tmp_path / "enable.txt", slow("out"), dict.fromkeys(FINAL, 40e-6))
+    with pytest.raises(SystemExit) as error:
+        startup.main([str(ramp), str(enable), str(operating_point(tmp_path / "op.txt", idd_shift=2e-6)), "--enable-at", "40e-6"])
+    assert "idd" in str(error.value.code)
+
+
+def test_clock_spikes_are_averaged(tmp_path, capsys):
+    starts = dict.fromkeys(FINAL, 10e-6)
+    ramp = record(tmp_path / "ramp.txt", slow("sumn"), starts)
+    enable = record(tmp_path / "enable.txt", slow("sumn"), dict.fromkeys(FINAL, 40e-6))
+    figures = run(capsys, ramp, enable, operating_point(tmp_path / "op.txt"), "--enable-at", 40e-6)
+    assert figures["settle_idd_us"] < figures["settle_sumn_us"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "no_column"])
+def test_bad_input_fails(tmp_path, damage):
+    starts = dict.fromkeys(FINAL, 10e-6)
+    ramp = record(tmp_path / "ramp.txt", slow("out"), starts)
+    enable = record(tmp_path / "enable.txt", slow("out"), dict.fromkeys(FINAL, 40e-6))
+    op = operating_point(tmp_path / "op.txt")
+    if damage == "missing":
+        ramp.unlink()
+    elif damage == "empty":
+        ramp.write_text("")
+    elif damage == "garbled":
+        lines = ramp.read_text().splitlines()
+        lines[100] = lines[100].replace("e", "x", 1)
+        ramp.write_text("\n".join(lines) + "\n")
+    else:
+        op.write_text("node op_idd op_vbp\n1 7e-6 1.24\n")
+    with pytest.raises(SystemExit) as error:
+        startup.main([str(ramp), str(enable), str(op), "--enable-at", "40e-6"])
+    assert error.value.code not in (0, None)

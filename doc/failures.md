@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+## Start-up leg held the reference on
+The first start-up leg, four pfet_01v8_lvt devices of 0.42/20 um in series, sourced about 0.22 uA at tt. The pull-down on the kick node was a quarter unit and could not sink that, so the kick node stayed at 1.2 V and the injection device kept pushing current into the reference. M6's copy then carried 0.97 uA against a reference current of 0.36 uA.
+Fix: the pull-up became five regular pfet_01v8 devices of 0.42/20 um (0.11 uA at tt, 0.17 uA at ff_hot) and the pull-down a whole unit. The kick node now falls to about 10 mV at every corner.
+
+## Reference current twice the plan's
+With eight 10 kohm units in R_B the reference gave 0.78 uA. The unit transistors sit at gm/ID of about 23, in moderate inversion, where the source drop of the K device is well above UT ln K.
+Fix: fourteen units in R_B (0.36 uA at tt). R_C was recounted from the simulated Gm2 instead of the weak-inversion formula.
+
+## Input pair short of its gm/ID target
+The plan assumed gm/ID of 24 for the pfet_01v8_lvt pair. The models reach 18 to 20 at 2.5 uA in any practical width, so gm1 came out near 47 uS, not 75 uS.
+Fix: Cc was resized to 2.2 pF for a crossover near 100 kHz, and Gm2 was doubled with a second M6 copy to keep sigma above 3.
+
+## Output baseline 48 mV low after settle
+The first-stage drains sit at different voltages (the mirror's gate voltage against M6's), which gave a systematic input offset of -2.2 mV. Settle stores that offset with 26 times its value at OUT, so the function bench showed OUT 48 mV below VCM and the startup figure missed its 5% band on OUT.
+Fix: M4 is 3.6% wider than M3. The residual offset is under 0.4 mV at every corner, and the baseline after settle at tt is 0.5 mV. The mismatch part is still open (see signoff/pending).
+
+## Loop gain from the double injection off by a factor of two
+The first loop deck took the current return ratio with the wrong sign, and a test loop with a known gain of 75 read 151.
+Fix: the current return ratio is i/(1 - i) for the series source current i, checked on that test loop before the bench used it.
+
+## High-pass corner below the AC sweep
+The ac bench swept from 10 mHz, but the corner at tt is near 1 mHz because the pseudo-resistor is about 2e14 ohm there. The measure failed at tt and ss_cold.
+Fix: the sweep starts at 1 uHz.
+
+## Noise groups that matched nothing
+The noise groups for the electrodes and VCM ended in `$`, but ngspice splits every device into parts (`onoise_rinp_thermal` and so on), which the measurement sums. The post step refused the run.
+Fix: the groups match the part names.
