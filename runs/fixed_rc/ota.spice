@@ -1,15 +1,15 @@
 .subckt ota vdd vss inp inn out vbp clamp
 * INPUT PAIR, OWN N-WELL ON TAIL
-XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.95 pd=129 ps=141.9 $ gm/ID about 18 at 2.5 uA, 200 um2 for flicker
+XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.95 pd=129 ps=141.9 $ 26 nA/um gives gm/ID 17 (lvt table, tt, L 2), 200 um2 for flicker
 XM2 x inp tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=14.5 as=15.95 pd=129 ps=141.9 $ matched to XM1
-XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=4 nf=14 ad=8.12 as=9.28 pd=72.8 ps=83.2 $ 14 reference units, weak inversion keeps 0.25 V headroom at ss 0 C
+XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=4 nf=14 ad=8.12 as=9.28 pd=72.8 ps=83.2 $ 14 reference units, gm/ID 12 at 90 nA/um (lvt table, L 4) keeps saturation with 0.28 V at ss 0 C
 
 * MIRROR LOAD
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32 $ gm/ID about 10, 1.4x pair area keeps its flicker near the pair's
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=20 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32 $ 0.18 uA/um gives gm/ID 11 (nfet table, tt, L 20), 1.4x pair area
 XM4 x d1 vss vss sky130_fd_pr__nfet_01v8 w=14.5 l=20 nf=2 ad=2.1 as=4.2 pd=15.66 ps=31.32 $ 3.6% wider than XM3 cancels the systematic offset from unequal drain voltages
 
 * SECOND STAGE
-XM6A out x vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ copy of the reference unit, Gm2 tracks 1/R_B
+XM6A out x vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ copy of the reference unit at I_ref, gm/ID 24 (nfet table, L 2), Gm2 tracks 1/R_B
 XM6B out x vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ second copy doubles Gm2 for sigma above 3
 XM7A out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference unit each
 XM7B out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
