@@ -51,9 +51,7 @@ else
   set first = $curplot
   alterparam select=1
   reset
-  if $op_gmin > 1
-    option gmin=1e-13
-  end
+  option gmin=$op_gmin_value
   ac dec 50 100 100meg
   let current = i(vinject)
   let tv = -{$first}.driven/{$first}.returned

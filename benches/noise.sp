@@ -37,11 +37,35 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
+  * The noise analysis solves its own point, and at gmin 1e-15 S it reaches it only by the
+  * transient fallback, which leaves OUT tens of millivolts off. Each point is checked from the
+  * drain-source voltages of the switches that end on sump, sumn and OUT (each with its other
+  * side at VCM), and the analysis is run again with a larger gmin until its point is good.
+  set noise_gmin = $op_gmin
   noise v(out) vinp dec 20 0.5 10k 1
-  setplot previous
-  set wr_singlescale
-  set wr_vecnames
-  wrdata noise.txt all
+  .include noise_check.inc
+  if noise_error > 50
+    set noise_gmin = 100
+    option gmin=1e-13
+    noise v(out) vinp dec 20 0.5 10k 1
+    .include noise_check.inc
+  end
+  if noise_error > 50
+    set noise_gmin = 1000
+    option gmin=1e-12
+    noise v(out) vinp dec 20 0.5 10k 1
+    .include noise_check.inc
+  end
+  echo "noise_op_error_mv = $&noise_error"
+  echo "noise_gmin_fs = $noise_gmin"
+  if noise_error > 50
+    echo "operating point of the noise analysis: a summing node or OUT is over 50 mV from VCM"
+  else
+    setplot previous
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise.txt all
+  end
 end
 .endc
 .end

@@ -1,16 +1,33 @@
 * OPERATING POINT CHECK
 * At ss and 0 C the pseudo-resistors conduct femtoamperes and ngspice's Newton iteration does not
-* converge with gmin at 1e-15 S. Its transient fallback then leaves the slow nodes unsettled, or
-* takes the sources at their time-zero values, so the point is solved again with 1e-13 S and the
-* run says so.
-op
-let op_error = 1000*max(max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src))), abs(v(out) - v(vcm_src)))
+* always converge with gmin at 1e-15 S. Its transient fallback then leaves the slow nodes
+* unsettled, or takes the sources at their time-zero values, so the point is solved again with a
+* larger gmin, which stays for the analyses that follow, and the run prints it (op_gmin_fs).
+* The transient fallback is cut to 2 ns, so a point that Newton did not reach stays far from VCM
+* and fails the check, instead of passing half settled.
+optran 1 1 1 1n 2n 0
 set op_gmin = 1
+set op_gmin_value = 1e-15
+op
+.include op_error.inc
 if op_error > 50 or v(vcm_src) < 0.7
-  option gmin=1e-13
-  op
-  let op_error = 1000*max(max(abs(v(xdut.xopen.sump) - v(vcm_src)), abs(v(xdut.xopen.sumn) - v(vcm_src))), abs(v(out) - v(vcm_src)))
   set op_gmin = 100
+  set op_gmin_value = 1e-13
+  option gmin=$op_gmin_value
+  op
+  .include op_error.inc
+end
+if op_error > 50 or v(vcm_src) < 0.7
+  set op_gmin = 1000
+  set op_gmin_value = 1e-12
+  option gmin=$op_gmin_value
+  op
+  .include op_error.inc
 end
 echo "op_error_mv = $&op_error"
 echo "op_gmin_fs = $op_gmin"
+
+* An analysis that starts from a converged point can still fall back to the transient operating
+* point, so the circuit is reset and each analysis solves its point from the start, as op did.
+reset
+option gmin=$op_gmin_value

@@ -50,9 +50,7 @@ else
   wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   alterparam ramp=0
   reset
-  if $op_gmin > 1
-    option gmin=1e-13
-  end
+  option gmin=$op_gmin_value
   tran 10n 100u 0 20n
   wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
 end
