@@ -34,6 +34,13 @@ def parse_figures(stdout):
     return figures
 
 
+def uneven_time(stop, points, seed, spread):
+    # uneven steps, as ngspice writes them, from 0 to stop
+    generator = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(1 - spread, 1 + spread, points))))
+    return time * stop / time[-1]
+
+
 @pytest.fixture
 def cases():
     return CASES

@@ -1,9 +1,11 @@
+import functools
 import math
 
 import numpy as np
 import pytest
 
 import settling
+import conftest
 from conftest import BROKEN
 from waveform import DataError
 
@@ -20,10 +22,7 @@ def steps(time, edges, low=0.8):
     return value
 
 
-def uneven_time(stop, points, seed=3):
-    generator = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(generator.uniform(0.3, 1.7, points))))
-    return time * stop / time[-1]
+uneven_time = functools.partial(conftest.uneven_time, seed=3, spread=0.7)
 
 
 def test_first_order_step():

@@ -1,19 +1,17 @@
+import functools
 import math
 
 import numpy as np
 import pytest
 
 import sinefit
+import conftest
 from conftest import BROKEN
 from waveform import DataError
 
 F0 = 1e3
 
-
-def uneven_time(stop, points, seed=2):
-    generator = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(generator.uniform(0.5, 1.5, points))))
-    return time * stop / time[-1]
+uneven_time = functools.partial(conftest.uneven_time, seed=2, spread=0.5)
 
 
 def test_fit_recovers_parameters():
