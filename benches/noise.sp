@@ -33,14 +33,18 @@ Cload out vss 4p
 XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 
 .control
+set op_sparse
 .include op_check.inc
 if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
-  * The noise analysis solves its own point, and at gmin 1e-15 S it reaches it only by the
-  * transient fallback, which leaves OUT tens of millivolts off. Each point is checked from the
-  * drain-source voltages of the switches that end on sump, sumn and OUT (each with its other
-  * side at VCM), and the analysis is run again with a larger gmin until its point is good.
+  * The noise analysis solves its own point, and on this circuit ngspice's Newton iteration and
+  * gmin stepping fail there at every corner where op converges, so the point comes from the
+  * transient fallback. op_check cut that fallback to 2 ns; here it gets back ngspice's own
+  * default of 10 us, which leaves the nodes a few millivolts off. Each point is checked from
+  * the drain-source voltages of the switches that end on sump, sumn and OUT (each with its
+  * other side at VCM), and the analysis is run again with a larger gmin until its point is good.
+  optran 1 1 1 100n 10u 0
   set noise_gmin = $op_gmin
   noise v(out) vinp dec 20 0.5 10k 1
   .include noise_check.inc

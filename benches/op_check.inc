@@ -29,5 +29,12 @@ echo "op_gmin_fs = $op_gmin"
 
 * An analysis that starts from a converged point can still fall back to the transient operating
 * point, so the circuit is reset and each analysis solves its point from the start, as op did.
+* KLU solves the same matrices as SPARSE and takes about a fifth less time on the clocked decks,
+* whose control logic is 660 transistors. ngspice's noise analysis refuses KLU, so the noise
+* bench sets op_sparse before it includes this file. A bench that resets again sets KLU again.
 reset
 option gmin=$op_gmin_value
+if $?op_sparse
+else
+  option klu
+end

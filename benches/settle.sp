@@ -39,7 +39,7 @@ if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   save out vcm vcm_src
-  tran 10n 60u 0 20n
+  tran 10n 60u 0 100n
   let hold_drop = v(vcm_src) - v(vcm)
   let out_error = v(out) - v(vcm_src)
   meas tran hold_v find hold_drop at=15u

@@ -46,12 +46,13 @@ if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   save vdd#branch xdut.xopen.xcore.vbp xdut.xopen.sump xdut.xopen.sumn out
-  tran 10n 80u 0 20n
+  tran 10n 80u 0 100n
   wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   alterparam ramp=0
   reset
   option gmin=$op_gmin_value
-  tran 10n 100u 0 20n
+  option klu
+  tran 10n 100u 0 100n
   wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
 end
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand. The findings below are the ones that held, each with the fix and the test or run that covers it. Findings R1 to R13 came from the first reading and S1 to S4 from a second one, which was taken into the first cut.
+The plan was reviewed before design work, by reading it and the specification with concrete cases; nothing was simulated for the review itself. The findings below are the ones that held when their shortest simulation was run on this design, each with the fix and the test or run that covers it. Findings R1 to R13 came from the first reading and S1 to S4 from a second one (Cases from a second review of the plan), which was taken into the first cut.
 
 .. list-table::
    :header-rows: 1

@@ -29,3 +29,15 @@ Fix: the sweep starts at 1 uHz.
 ## Noise groups that matched nothing
 The noise groups for the electrodes and VCM ended in `$`, but ngspice splits every device into parts (`onoise_rinp_thermal` and so on), which the measurement sums. The post step refused the run.
 Fix: the groups match the part names.
+
+## Operating point lost at ss and 0 C
+With gmin at 1e-15 S, ngspice's Newton iteration did not reach the operating point at ss_cold: the pseudo-resistors conduct femtoamperes there, and the summing nodes float. ngspice then fell back to its transient ramp without saying so in the figures, and the benches started from a point with the summing nodes well away from VCM.
+Fix: every bench runs the shared operating-point check, which measures the distance of sump, sumn, OUT and the pseudo-resistors' midpoints from VCM, retries at gmin 1e-13 S and then 1e-12 S when that distance is over 50 mV, and prints the gmin it used (op_gmin_fs). The noise analysis solves its own point and has its own retry (noise_gmin_fs). What the larger gmin costs is on the list of open items.
+
+## Noise point lost at ff_hot
+With the transient fallback cut to 2 ns for the operating-point check, the noise analysis at ff_hot had no point at any gmin: ngspice's noise analysis solves its own point, its Newton iteration and gmin stepping fail there on this circuit where op's converge, and 2 ns of transient left the summing nodes 580 mV from VCM. The run gave no noise figure.
+Fix: the noise bench gives its own analysis ngspice's default fallback of 10 us back, and checks the point as before (7 mV at ff_hot, gmin 1e-15 S).
+
+## Function bench over the time-out
+The function bench runs 2 ms of the whole circuit with CLK at 1 MHz, and the control logic is 660 of its 790 transistors. With eight runs at once on eight cores each run was about three times slower than alone, the ff_hot run passed signoff's 30-minute time-out and CI took 31 minutes.
+Fix: the transient and ac analyses use the KLU solver (same results, about a fifth faster; the noise analysis, which ngspice won't run with KLU, stays on SPARSE), and the settle and startup benches, which measure microsecond and DC figures, step at most 100 ns instead of 20 ns, which halves their time points and moves their figures by under 0.1 us and 0.1 mV.
