@@ -37,11 +37,20 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
-  save inp inn out vdd#branch
+  save inp inn out vdd#branch vdd xdut.xopen.settle xdut.xopen.settle_out
   tran 100n 2m 0 2u
-  set wr_singlescale
-  set wr_vecnames
-  wrdata function.txt v(inp) v(inn) v(out) i(vdd)
+  * schedule from the RTL: RST_N released at 2 us, pulse from the third rising CLK edge
+  set logic_on_us = 4.5
+  set logic_off_us = 28.5
+  set logic_out_off_us = 29.5
+  .include logic_check.inc
+  if logic_error_us > 0.2
+    echo "control logic: the settle pulse is off the RTL's schedule, so no waveform is written"
+  else
+    set wr_singlescale
+    set wr_vecnames
+    wrdata function.txt v(inp) v(inn) v(out) i(vdd)
+  end
 end
 .endc
 .end

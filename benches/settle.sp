@@ -38,8 +38,13 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
-  save out vcm vcm_src
-  tran 10n 60u 0 100n
+  save out vcm vcm_src vdd xdut.xopen.settle xdut.xopen.settle_out
+  tran 10n 60u 0 20n
+  * schedule from the RTL: RST_N released at 2 us, pulse from the third rising CLK edge
+  set logic_on_us = 4.5
+  set logic_off_us = 28.5
+  set logic_out_off_us = 29.5
+  .include logic_check.inc
   let hold_drop = v(vcm_src) - v(vcm)
   let out_error = v(out) - v(vcm_src)
   meas tran hold_v find hold_drop at=15u
@@ -47,9 +52,13 @@ else
   let hold_ua = abs(hold_v)/10e3*1e6
   let baseline_mv = 1000*out_end
   let baseline_abs_mv = abs(baseline_mv)
-  echo "hold_ua = $&hold_ua"
-  echo "baseline_mv = $&baseline_mv"
-  echo "baseline_abs_mv = $&baseline_abs_mv"
+  if logic_error_us > 0.2
+    echo "control logic: the settle pulse is off the RTL's schedule, so no figure is printed"
+  else
+    echo "hold_ua = $&hold_ua"
+    echo "baseline_mv = $&baseline_mv"
+    echo "baseline_abs_mv = $&baseline_abs_mv"
+  end
 end
 .endc
 .end

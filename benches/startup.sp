@@ -45,15 +45,31 @@ wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out
 if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
-  save vdd#branch xdut.xopen.xcore.vbp xdut.xopen.sump xdut.xopen.sumn out
-  tran 10n 80u 0 100n
+  save vdd#branch xdut.xopen.xcore.vbp xdut.xopen.sump xdut.xopen.sumn out vdd xdut.xopen.settle xdut.xopen.settle_out
+  tran 10n 80u 0 20n
+  * schedule from the RTL: RST_N released at 12 us, pulse from the third rising CLK edge
+  set logic_on_us = 14.5
+  set logic_off_us = 38.5
+  set logic_out_off_us = 39.5
+  .include logic_check.inc
+  set logic_error_ramp_us = $&logic_error_us
   wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   alterparam ramp=0
   reset
   option gmin=$op_gmin_value
   option klu
-  tran 10n 100u 0 100n
-  wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
+  tran 10n 100u 0 20n
+  * schedule from the RTL: settle is held while EN is low, and the count starts once the EN
+  * synchroniser sees EN rise at 40 us
+  set logic_on_us = 14.5
+  set logic_off_us = 66.5
+  set logic_out_off_us = 67.5
+  .include logic_check.inc
+  if logic_error_us > 0.2 or $logic_error_ramp_us > 0.2
+    echo "control logic: a settle pulse is off the RTL's schedule, so no waveform is written"
+  else
+    wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
+  end
 end
 .endc
 .end

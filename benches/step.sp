@@ -37,15 +37,25 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
-  save out
+  save out vdd xdut.xopen.settle xdut.xopen.settle_out
   tran 10n 120u 0 20n
+  * schedule from the RTL: RST_N released at 2 us with MODE already 1, so the pulse after reset
+  * restarts when the MODE synchroniser sees test mode
+  set logic_on_us = 4.5
+  set logic_off_us = 30.5
+  set logic_out_off_us = 31.5
+  .include logic_check.inc
   meas tran out_20us find v(out) at=60u
   meas tran out_before find v(out) at=39.9u
   let step_20us_mv = 1000*(out_20us - out_before)
-  echo "step_20us_mv = $&step_20us_mv"
-  set wr_singlescale
-  set wr_vecnames
-  wrdata step.txt v(out)
+  if logic_error_us > 0.2
+    echo "control logic: the settle pulse is off the RTL's schedule, so no figure is printed"
+  else
+    echo "step_20us_mv = $&step_20us_mv"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata step.txt v(out)
+  end
 end
 .endc
 .end

@@ -30,13 +30,32 @@ def last_outside(time, value, reference, band):
     return float(time[np.flatnonzero(outside)[-1] + 1])
 
 
-def settle_times(table, reference, period, band, start):
+def clock_current(table, period, end, count=10):
+    """What the control logic's clock edges draw from the supply, averaged over a period.
+
+    ngspice's operating point has CLK stopped, so its current leaves this out. It is taken from
+    the EN run while EN is still low: over whole periods the supply current is the static
+    current plus the edges' charge, and the median, which the short edge spikes don't move,
+    is the static current.
+    """
+    start = end - count * period
+    if start < table.scale[0]:
+        raise waveform.DataError(f"{table.path}: fewer than {count} clock periods before EN rises")
+    idd = -table.column("i(vdd)")
+    mean = waveform.average(table.scale, idd, start, end)
+    grid = np.linspace(start, end, 100 * count, endpoint=False)
+    static = float(np.median(np.interp(grid, table.scale, idd)))
+    return mean - static
+
+
+def settle_times(table, reference, period, band, start, clock=0.0):
     times = {}
     for column, op_column, name in SIGNALS:
         time, value = table.scale, table.column(column)
+        target = reference.column(op_column)[0]
         if name == "idd":
             time, value = period_average(time, -value, period)
-        target = reference.column(op_column)[0]
+            target += clock
         if target == 0:
             raise waveform.DataError(f"operating point of {name} is zero, so no band can be drawn around it")
         try:
@@ -47,7 +66,8 @@ def settle_times(table, reference, period, band, start):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Time until supply current, bias and summing nodes reach the operating point")
+    parser = argparse.ArgumentParser(description="Time until supply current, bias and summing nodes reach the operating point, "
+                                     "the current with the clock's share added")
     parser.add_argument("ramp", help="wrdata file of the supply-ramp run")
     parser.add_argument("enable", help="wrdata file of the EN run")
     parser.add_argument("op", help="wrdata file of the operating-point values")
@@ -58,10 +78,14 @@ def main(argv=None):
 
     try:
         reference = waveform.read(args.op, min_rows=1)
-        ramp = settle_times(waveform.read(args.ramp), reference, args.period, args.band, 0.0)
-        enable = settle_times(waveform.read(args.enable), reference, args.period, args.band, args.enable_at)
+        enable_table = waveform.read(args.enable)
+        clock = clock_current(enable_table, args.period, args.enable_at)
+        ramp = settle_times(waveform.read(args.ramp), reference, args.period, args.band, 0.0, clock)
+        enable = settle_times(enable_table, reference, args.period, args.band, args.enable_at, clock)
     except waveform.DataError as error:
         sys.exit(f"startup: {error}")
+
+    print(f"clock_idd_ua = {clock * 1e6:.4g}")
 
     for name, value in ramp.items():
         print(f"settle_{name}_us = {value * 1e6:.4g}")

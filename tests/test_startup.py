@@ -30,9 +30,12 @@ def record(path, taus, starts, clock=True):
     return path
 
 
+CLOCK_MEAN = 50e-6 * 20e-9 / 1e-6  # the spikes' own mean, which ngspice's operating point leaves out
+
+
 def operating_point(path, idd_shift=0.0):
-    clock_mean = 50e-6 * 20e-9 / 1e-6  # the spikes' own mean, part of the running current
-    values = [FINAL["idd"] + clock_mean + idd_shift, FINAL["vbp"], FINAL["sump"], FINAL["sumn"], FINAL["out"]]
+    # as ngspice gives it: CLK stopped, so the clock's share of the current is not in it
+    values = [FINAL["idd"] + idd_shift, FINAL["vbp"], FINAL["sump"], FINAL["sumn"], FINAL["out"]]
     path.write_text("node op_idd op_vbp op_sump op_sumn op_out\n1 " + " ".join(f"{value:.9e}" for value in values) + "\n")
     return path
 
@@ -61,6 +64,25 @@ def test_known_answer(tmp_path, capsys):
     assert figures["settle_us"] == pytest.approx(expected(10, 4), abs=0.02)
     assert figures["settle_out_us"] == pytest.approx(expected(10, 4), abs=0.02)
     assert figures["en_settle_us"] == pytest.approx(expected(0, 3), abs=0.02)
+    assert figures["clock_idd_ua"] == pytest.approx(CLOCK_MEAN * 1e6, rel=0.02)
+
+
+def test_clock_share_is_added_to_the_operating_point(tmp_path, capsys):
+    # with the spikes' 1 uA left out of the reference, the running 8 uA would be 14% off for ever
+    starts = dict.fromkeys(FINAL, 10e-6)
+    ramp = record(tmp_path / "ramp.txt", slow("out"), starts)
+    enable = record(tmp_path / "enable.txt", slow("out"), dict.fromkeys(FINAL, 40e-6))
+    figures = run(capsys, ramp, enable, operating_point(tmp_path / "op.txt"), "--enable-at", 40e-6)
+    assert figures["settle_idd_us"] < figures["settle_out_us"]
+
+
+def test_no_clock_periods_before_enable_fails(tmp_path):
+    starts = dict.fromkeys(FINAL, 10e-6)
+    ramp = record(tmp_path / "ramp.txt", slow("out"), starts)
+    enable = record(tmp_path / "enable.txt", slow("out"), dict.fromkeys(FINAL, 5e-6))
+    with pytest.raises(SystemExit) as error:
+        startup.main([str(ramp), str(enable), str(operating_point(tmp_path / "op.txt")), "--enable-at", "5e-6"])
+    assert "periods" in str(error.value.code)
 
 
 @pytest.mark.parametrize("first, second", [("sump", "out"), ("out", "sump")])
