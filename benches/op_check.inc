@@ -3,9 +3,13 @@
 * always converge with gmin at 1e-15 S. Its transient fallback then leaves the slow nodes
 * unsettled, or takes the sources at their time-zero values, so the point is solved again with a
 * larger gmin, which stays for the analyses that follow, and the run prints it (op_gmin_fs).
-* The transient fallback is cut to 2 ns, so a point that Newton did not reach stays far from VCM
+* The transient fallback is cut to 20 ns, so a point that Newton did not reach stays far from VCM
 * and fails the check, instead of passing half settled.
-optran 1 1 1 1n 2n 0
+* That fallback runs with trapezoidal integration: with the deck's Gear method a short transient
+* from a cold start can stop on a too-small time step, which is an error that voids the run. The
+* reset below gives the analyses the deck's own method back.
+optran 1 1 1 10n 20n 0
+option method=trap
 set op_gmin = 1
 set op_gmin_value = 1e-15
 op

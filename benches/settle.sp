@@ -39,7 +39,7 @@ if op_error > 50
   echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
 else
   save out vcm vcm_src vdd xdut.xopen.settle xdut.xopen.settle_out
-  tran 10n 60u 0 20n
+  tran 10n 60u 0 100n
   * schedule from the RTL: RST_N released at 2 us, pulse from the third rising CLK edge
   set logic_on_us = 4.5
   set logic_off_us = 28.5

@@ -40,12 +40,16 @@ Fix: the noise bench gives its own analysis ngspice's default fallback of 10 us 
 
 ## Function bench over the time-out
 The function bench runs 2 ms of the whole circuit with CLK at 1 MHz, and the control logic is 660 of its 790 transistors. With eight runs at once on eight cores each run was about three times slower than alone, the ff_hot run passed signoff's 30-minute time-out and CI took 31 minutes.
-Fix: the transient and ac analyses use the KLU solver (the same results, about a fifth faster); the noise analysis, which ngspice won't run with KLU, stays on SPARSE. A 100 ns step limit in the settle and startup benches, tried for the same reason, is not kept: see the next note.
+Fix: the transient and ac analyses use the KLU solver (the same results, about a fifth faster); the noise analysis, which ngspice won't run with KLU, stays on SPARSE. The settle bench steps at most 100 ns instead of 20 ns, which halves its time points; the startup bench keeps 20 ns (see the next note).
 
 ## Control logic off the RTL's schedule
 With a 100 ns step limit the settle bench at ff_hot measured a hold current of 0.00002 uA, because the settle pulse had not started by 15 us; a check of the pulse's edges then showed that the transistor-level logic was off the RTL's schedule at every corner: one cycle early at tt, two cycles late and two cycles long at ff_hot. The figures had been printed as if the pulse were right. Three causes, each seen by changing one thing: the kit's SPICE netlist of its cells has no junction areas and no capacitances, so the master latches of the flip-flops held their state on gate capacitance alone and the charge of a floating keeper node flipped them at the clock edge; trapezoidal integration rang by a few millivolts on every logic node after each edge; and in the power-up bench, steps of up to 100 ns between edges let the counter skip one or two counts at ss_cold and ff_hot, with either integration method.
-Fix: the logic netlist uses the cells as Magic extracts them from the kit's layout, with drawn diffusion areas and the cells' own capacitances; the transients integrate with Gear's method; the settle and startup benches keep their 20 ns step limit. Every clocked bench now measures the settle pulse's edges against the RTL's schedule for its pins and prints no figure when an edge is more than 0.2 us off.
+Fix: the logic netlist uses the cells as Magic extracts them from the kit's layout, with drawn diffusion areas and the cells' own capacitances; the transients integrate with Gear's method; the startup bench keeps its 20 ns step limit. Every clocked bench now measures the settle pulse's edges against the RTL's schedule for its pins and prints no figure when an edge is more than 0.2 us off; with these fixes the settle bench at 100 ns is on the schedule at every corner and in all 20 mismatch samples at tt.
 
 ## Supply current above the operating point
 With the extracted cells the startup bench's supply current ended 7% above the operating point at ff_hot, outside its 5% band for ever. ngspice's operating point has CLK stopped, so it leaves out the charge that the clock edges draw, which the extracted capacitances made larger (0.4 to 0.7 uA).
 Fix: the startup measurement adds the clock's share to the operating point's current. It takes it from the EN run while EN is still low: the mean over whole clock periods less the median, which the edge spikes don't move.
+
+## Operating point lost in two ss_cold mismatch samples
+With Gear's method and the extracted logic, the operating-point check's 2 ns transient fallback stopped on a too-small time step in the ac bench's samples 12 and 16 at ss_cold. That is an ngspice error, which voids the run, so the check never got to retry with a larger gmin and the gain row of every mismatch sample went unmeasured.
+Fix: the check's own operating point falls back to 20 ns of trapezoidal transient; the analyses after it get the deck's Gear method back with the reset. All 20 samples at ss_cold then reach a point (at gmin 1e-13 or 1e-12 S).
