@@ -81,7 +81,7 @@ def extract_cells(kinds, scratch):
     The kit's SPICE netlist of the cells has no junction areas and no wiring capacitance.
     Simulated from it, the flip-flops' latch nodes carry only gate capacitance, and the charge
     on their floating keeper nodes flips the master latch at the clock edge: the pulses came
-    one cycle early at tt and two cycles late at ff, 70 C (see the design failure notes). The
+    one cycle early at tt and two cycles late at ff, 70 C (see Design failures). The
     extracted netlists carry each device's drawn diffusion areas and the cell's capacitances.
     """
     script = ["drc off", f"path search [concat +{CELL_MAG} [path search]]"]

@@ -4,6 +4,8 @@ The locked corners pair the slow models with the low supply and the cold end, an
 
 Every run below was made on the files of commit 2a7c55d (cells, benches and build/rudbio_ctrl.spice as in 089fdd6), on the schematics with their estimated wire loads. No mismatch sample was run. Each run used two cores and wrote its logs to a scratch folder.
 
+These runs have not been repeated since. On commit ad9eecb the control logic's netlist uses the kit's cells as Magic extracts them from their layout, the project's configuration integrates with Gear's method and the clocked benches check the settle pulse against the RTL's schedule (Design failures, Control logic off the RTL's schedule). The figures below that depend on the logic's timing, the startup and step times, were made while the logic could be a cycle or two off that schedule, and may differ when the runs are repeated; the configurations in runs/ keep the trapezoidal method.
+
 | Run | Command | Verdict |
 |---|---|---|
 | C | `signoff run runs/crossings.toml -j 2 --out /tmp/work_runs/out3/crossings` | SIGNOFF PASS |
