@@ -44,7 +44,7 @@ else
   set logic_off_us = 28.5
   set logic_out_off_us = 29.5
   .include logic_check.inc
-  if logic_error_us > 0.2
+  if $?logic_off_schedule
     echo "control logic: the settle pulse is off the RTL's schedule, so no waveform is written"
   else
     set wr_singlescale

@@ -40,7 +40,7 @@ if op_error > 50
 else
   * The noise analysis solves its own point, and on this circuit ngspice's Newton iteration and
   * gmin stepping fail there at every corner where op converges, so the point comes from the
-  * transient fallback. op_check cut that fallback to 2 ns; here it gets back ngspice's own
+  * transient fallback. op_check cut that fallback to 20 ns; here it gets back ngspice's own
   * default of 10 us, which leaves the nodes a few millivolts off. Each point is checked from
   * the drain-source voltages of the switches that end on sump, sumn and OUT (each with its
   * other side at VCM), and the analysis is run again with a larger gmin until its point is good.

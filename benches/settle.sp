@@ -52,7 +52,7 @@ else
   let hold_ua = abs(hold_v)/10e3*1e6
   let baseline_mv = 1000*out_end
   let baseline_abs_mv = abs(baseline_mv)
-  if logic_error_us > 0.2
+  if $?logic_off_schedule
     echo "control logic: the settle pulse is off the RTL's schedule, so no figure is printed"
   else
     echo "hold_ua = $&hold_ua"

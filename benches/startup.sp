@@ -52,7 +52,6 @@ else
   set logic_off_us = 38.5
   set logic_out_off_us = 39.5
   .include logic_check.inc
-  set logic_error_ramp_us = $&logic_error_us
   wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   alterparam ramp=0
   reset
@@ -65,7 +64,7 @@ else
   set logic_off_us = 66.5
   set logic_out_off_us = 67.5
   .include logic_check.inc
-  if logic_error_us > 0.2 or $logic_error_ramp_us > 0.2
+  if $?logic_off_schedule
     echo "control logic: a settle pulse is off the RTL's schedule, so no waveform is written"
   else
     wrdata startup_enable.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)

@@ -48,7 +48,7 @@ else
   meas tran out_20us find v(out) at=60u
   meas tran out_before find v(out) at=39.9u
   let step_20us_mv = 1000*(out_20us - out_before)
-  if logic_error_us > 0.2
+  if $?logic_off_schedule
     echo "control logic: the settle pulse is off the RTL's schedule, so no figure is printed"
   else
     echo "step_20us_mv = $&step_20us_mv"

@@ -51,12 +51,11 @@ def run_yosys(source, json_path, reader):
     return result.returncode, result.stdout + result.stderr
 
 
-def kit_cells():
-    """Each kit cell's pins and body lines, from the kit's SPICE netlist."""
-    text = re.sub(r"\n\+", " ", CELL_SPICE.read_text())
+def subckts(text):
+    """Each subcircuit of a SPICE netlist as its pins and its body lines, comments left out."""
     cells = {}
     body = None
-    for line in text.splitlines():
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
             body = []
@@ -65,6 +64,12 @@ def kit_cells():
             body = None
         elif body is not None and words and not words[0].startswith("*"):
             body.append(line.strip())
+    return cells
+
+
+def kit_cells():
+    """Each kit cell's pins, from the kit's SPICE netlist."""
+    cells = {name: pins for name, (pins, _) in subckts(CELL_SPICE.read_text()).items()}
     if not cells:
         fail(f"no .subckt lines in {CELL_SPICE}")
     return cells
@@ -106,22 +111,16 @@ def extract_cells(kinds, scratch):
         if not path.is_file():
             sys.stderr.write((result.stdout + result.stderr)[-4000:] + "\n")
             fail(f"magic wrote no netlist for {kind}")
-        pins, body = None, []
-        for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                pins = words[2:]
-            elif words[0].lower() == ".ends":
-                break
-            elif words[0].upper().startswith("C") and len(words) == 4 and float(words[3].rstrip("f") or 0) == 0:
-                continue  # a coupling that Magic found but rounded to nothing
-            else:
-                body.append(line.strip())
-        if pins is None or not any(w.upper().startswith("X") for w in (l.split()[0] for l in body)):
-            fail(f"the extracted netlist of {kind} has no subcircuit or no devices")
-        bodies[kind] = (pins, body)
+        pins, body = subckts(path.read_text()).get(kind, (None, []))
+        devices = [line for line in body if not line.upper().startswith("C")]
+        # Magic names and orders the capacitances differently from one run to the next, so they
+        # are sorted and numbered anew, and the ones that it rounded to nothing are left out
+        couplings = sorted(line.split()[1:] for line in body if line.upper().startswith("C"))
+        couplings = [words for words in couplings
+                     if len(words) != 3 or float(words[2].rstrip("f") or 0) != 0]
+        if pins is None or not any(line.upper().startswith("X") for line in devices):
+            fail(f"the extracted netlist of {kind} has no subcircuit {kind} or no devices")
+        bodies[kind] = (pins, devices + [f"C{n} {' '.join(words)}" for n, words in enumerate(couplings)])
     return bodies
 
 
@@ -187,7 +186,7 @@ def convert(netlist, cells, source):
             fail(f"cell {kind} ({cell_name}) is not in {CELL_SPICE}")
         instance = f"X{number}" if cell.get("hide_name") else "X" + spice_safe(cell_name)
         nodes = []
-        for pin in cells[kind][0]:
+        for pin in cells[kind]:
             if pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
             elif pin in cell["connections"]:
@@ -218,7 +217,7 @@ def convert(netlist, cells, source):
 def cell_copies(counts, cells, extracted):
     copies = []
     for kind in sorted(counts):
-        pins = cells[kind][0]
+        pins = cells[kind]
         drawn_pins, body = extracted[kind]
         if sorted(drawn_pins) != sorted(pins):
             fail(f"the layout of {kind} has pins {drawn_pins}, the kit's netlist {pins}")
