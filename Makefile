@@ -2,13 +2,18 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest rtl-check gmid signoff pending clean
+.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings
 
-all: build/rudbio_ctrl.spice gmid
+all: build/rudbio_ctrl.spice gmid layout
 
 build/rudbio_ctrl.spice: rtl/rudbio_ctrl.sv rtl/synth_spice.py
 	@mkdir -p build
 	$(PYTHON) rtl/synth_spice.py rtl/rudbio_ctrl.sv $@
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py cells/core.spice cells/bias_ref.spice cells/ota.spice cells/cap_array.spice
+	$(PYTHON) layout/core.py --out $@ --work build/layout
 
 gmid:
 	$(PYTHON) python/gmid.py --out build/gmid --jobs 2
@@ -18,13 +23,13 @@ rtl-check:
 	iverilog -g2012 -o build/rtl/rudbio_ctrl_tb rtl/rudbio_ctrl_tb.sv rtl/rudbio_ctrl.sv
 	vvp -n build/rtl/rudbio_ctrl_tb
 
-sim: build/rudbio_ctrl.spice
+sim: build/rudbio_ctrl.spice build/gds/core.gds
 	signoff sim signoff/rudbioamp.toml function --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/rudbio_ctrl.spice
+signoff: build/rudbio_ctrl.spice build/gds/core.gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -34,3 +39,7 @@ test: all rtl-check pytest signoff
 
 clean:
 	rm -rf build spec
+
+crossings: build/rudbio_ctrl.spice build/gds/core.gds
+	signoff sim runs/crossings.toml ac loop noise cmrr thd step settle startup --samples 0 -j 8 --out build/crossings \
+	  --corner ss_rclow_0c_1v62,ff_rchigh_70c_1v62,ff_70c_1v62,ff_0c_1v98,sf_27c_1v8,fs_27c_1v8,fs_70c_1v98,tt_rc_high,tt_rc_low

@@ -14,8 +14,12 @@ XM6B out x vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.3
 XM7A out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference unit each
 XM7B out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SETTLE CLAMP
-XMC x clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds M6 off while OUT is held at VCM
+* SETTLE HOLD OF M6'S GATE
+* While OUT is held, M6's gate is held at a replica of the reference branch, so M6 sinks M7's
+* current and the first stage restarts from its own operating point when the hold opens.
+XMC x clamp rep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, little charge on x at release
+XMR1 rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference PMOS unit, I_ref
+XMR2 rep rep vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=1.16 as=1.74 pd=10.32 ps=15.48 $ copy of the reference unit, same gate voltage as M6 at I_ref
 
 * COMPENSATION
 XCC cc out sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, loop crossover near 100 kHz at beta 1/26

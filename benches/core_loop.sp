@@ -1,0 +1,166 @@
+rudbioamp core loop gain at the output, Tian double injection
+.include ../cells/core.spice
+.include ../cells/pseudo_res.spice
+.param vdd=1.8 vcm=0.8 cload=4p select=0
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 10k
+
+* BIAS OF THE CORE ALONE
+* The core has no switches, so the electrodes, the test capacitor and the pins are tied through
+* resistors: EN high, the settle hold open, and Ct's bottom plate on VCM as the hold switch does.
+Rinp vcm_src inp 1k
+Rinn vcm_src inn 1k
+Rct vcm ct_b 1k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Rclamp vss clamp 1k
+
+* PSEUDO-RESISTORS
+XRP sump vcm pseudo_res
+XRN sumn out pseudo_res
+
+* INJECTION
+* The first run drives the series source, the second the shunt current source.
+Vinject out ota_out dc 0 ac {1-select}
+Iinject vss out dc 0 ac {select}
+
+* LOAD
+Cload out vss {cload}
+
+XDUT vdd vss en inp inn vcm ct_b sump sumn ota_out out clamp core
+
+.control
+* OPERATING POINT
+* Same rules as op_check.inc, on this deck's nodes: every summing-side node within 10 mV of VCM and
+* sump within 1 mV of sumn, a 20 ns trapezoidal fallback, and gmin raised tenfold up to 1e-12 S
+* while Newton does not reach the point.
+optran 1 1 1 10n 20n 0
+option method=trap
+set op_gmin_value = $gmin
+op
+let op_error = max(max(abs(v(sump) - v(vcm_src)), abs(v(sumn) - v(vcm_src))), abs(v(out) - v(vcm_src)))
+let op_error = 1000*max(op_error, max(abs(v(xrp.n2) - v(vcm_src)), abs(v(xrn.n2) - v(vcm_src))))
+let op_diff = 1000*abs(v(sump) - v(sumn))
+set op_good = 1
+if op_error > 10 or op_diff > 1 or v(vcm_src) < 0.7
+  set op_good = 0
+end
+while $op_good = 0
+  if $op_gmin_value >= 0.99e-12
+    break
+  end
+  let op_next = $op_gmin_value*10
+  set op_gmin_value = "$&op_next"
+  option gmin=$op_gmin_value
+  op
+  let op_error = max(max(abs(v(sump) - v(vcm_src)), abs(v(sumn) - v(vcm_src))), abs(v(out) - v(vcm_src)))
+  let op_error = 1000*max(op_error, max(abs(v(xrp.n2) - v(vcm_src)), abs(v(xrn.n2) - v(vcm_src))))
+  let op_diff = 1000*abs(v(sump) - v(sumn))
+  set op_good = 1
+  if op_error > 10 or op_diff > 1 or v(vcm_src) < 0.7
+    set op_good = 0
+  end
+end
+let op_fs = floor($op_gmin_value*1e15 + 0.5)
+echo "op_error_mv = $&op_error"
+echo "op_diff_mv = $&op_diff"
+echo "op_gmin_fs = $&op_fs"
+reset
+option gmin=$op_gmin_value
+option klu
+
+* LOOP GAIN
+* Each ac run solves its own point after the reset, so the pseudo-resistor voltages are read back
+* from their devices and the run is repeated with a larger gmin while they are off.
+set loop_good = 1
+if $op_good = 0
+  echo "operating point: over 10 mV from VCM or 1 mV between the summing nodes, so no figure is printed"
+else
+  set point_gmin_value = $op_gmin_value
+  ac dec 50 100 100meg
+  let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
+  while point_error > 10
+    if $point_gmin_value >= 0.99e-12
+      break
+    end
+    let point_next = $point_gmin_value*10
+    set point_gmin_value = "$&point_next"
+    option gmin=$point_gmin_value
+    ac dec 50 100 100meg
+    let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
+  end
+  let point_fs = floor($point_gmin_value*1e15 + 0.5)
+  echo "series_op_error_mv = $&point_error"
+  echo "series_gmin_fs = $&point_fs"
+  if point_error > 10
+    set loop_good = 0
+  end
+  let driven = v(ota_out)
+  let returned = v(out)
+  set first = $curplot
+  alterparam select=1
+  reset
+  option gmin=$op_gmin_value
+  set point_gmin_value = $op_gmin_value
+  ac dec 50 100 100meg
+  let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+  let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
+  while point_error > 10
+    if $point_gmin_value >= 0.99e-12
+      break
+    end
+    let point_next = $point_gmin_value*10
+    set point_gmin_value = "$&point_next"
+    option gmin=$point_gmin_value
+    ac dec 50 100 100meg
+    let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
+    let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
+  end
+  let point_fs = floor($point_gmin_value*1e15 + 0.5)
+  echo "shunt_op_error_mv = $&point_error"
+  echo "shunt_gmin_fs = $&point_fs"
+  if point_error > 10
+    set loop_good = 0
+  end
+  let current = i(vinject)
+  let tv = -{$first}.driven/{$first}.returned
+  let ti = current/(1 - current)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac crossover when loop_db=0
+  meas ac phase_c find loop_deg at=crossover
+  let fc_khz = crossover/1000
+  let pm = 180 + phase_c
+  echo "fc_khz = $&fc_khz"
+  if $loop_good = 0
+    echo "the point of an ac run is over 10 mV off, so the phase margin does not count"
+  else
+    if crossover > 30e3 and crossover < 300e3
+      echo "pm_deg = $&pm"
+    else
+      echo "crossover outside 30 to 300 kHz, so the phase margin does not count"
+    end
+  end
+  meas ac loop_1k_db find loop_db at=1k
+end
+.endc
+.end

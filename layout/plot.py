@@ -1,0 +1,41 @@
+import argparse
+import os
+from pathlib import Path
+
+import klayout.lay as lay
+
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "72/20", "89/44"}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--width", type=int, default=1400)
+    args = parser.parse_args()
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(args.gds, True)
+    properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view.load_layer_props(str(properties))
+    view.max_hier()
+
+    # mask implants, markers and contacts, which only clutter a view this size
+    layer = view.begin_layers()
+    while not layer.at_end():
+        node = layer.current()
+        node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
+        layer.next()
+
+    view.zoom_fit()
+    box = view.box()
+    height = int(args.width * box.height() / box.width())
+    Path(args.png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(args.png, args.width, height)
+
+
+if __name__ == "__main__":
+    main()
