@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# parallel ngspice runs for the targets run outside CI
+JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings
+.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference
 
 all: build/rudbio_ctrl.spice gmid layout
 
@@ -41,5 +43,12 @@ clean:
 	rm -rf build spec
 
 crossings: build/rudbio_ctrl.spice build/gds/core.gds
-	signoff sim runs/crossings.toml ac loop noise cmrr thd step settle startup --samples 0 -j 8 --out build/crossings \
+	signoff sim runs/crossings.toml ac loop noise cmrr thd step settle startup --samples 0 -j $(JOBS) --out build/crossings \
 	  --corner ss_rclow_0c_1v62,ff_rchigh_70c_1v62,ff_70c_1v62,ff_0c_1v98,sf_27c_1v8,fs_27c_1v8,fs_70c_1v98,tt_rc_high,tt_rc_low
+
+# The startup bench (reset release after the supply ramp, then EN) and the step bench (reset
+# release with MODE at 1) at a 1 ns step limit, outside CI: each prints logic_error_us against the
+# RTL's schedule, to compare with the same benches at the 20 ns limit of CI and the crossings.
+timing-reference: build/rudbio_ctrl.spice build/gds/core.gds
+	signoff sim runs/timing_reference.toml startup step --samples 0 -j $(JOBS) --out build/timing_reference \
+	  --corner ref_tt,ref_ss_cold,ref_ff_hot,ref_sf_27c_1v8,ref_ff_0c_1v98

@@ -36,13 +36,18 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 .include op_check.inc
 let offset_mv = 1000*(v(out) - v(vcm_src))
 echo "out_offset_mv = $&offset_mv"
-if op_error > 50
-  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  ac dec 10 1e-6 10meg
-  meas ac gain_db find vdb(out) at=1k
-  meas ac f_low_hz when vdb(out)=gain_db-3 rise=1
-  meas ac f_high_hz when vdb(out)=gain_db-3 fall=last
+  set point_name = ac
+  set point_sweep = ( dec 10 1e-6 10meg )
+  .include point_run.inc
+  * Wherever ac_gmin_fs is above 1, as at 0 C, gmin and not the pseudo-resistors sets f_low_hz.
+  if $point_good = 1
+    meas ac gain_db find vdb(out) at=1k
+    meas ac f_low_hz when vdb(out)=gain_db-3 rise=1
+    meas ac f_high_hz when vdb(out)=gain_db-3 fall=last
+  end
 end
 .endc
 .end

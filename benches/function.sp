@@ -9,7 +9,9 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 10k
 
 * ELECTRODES
-* The sine starts once the reset-release settle pulse is over, so Cin stores only the electrode offset.
+* The sine starts once the reset-release settle pulse and the release of OUT are over, so Cin
+* stores only the electrode offset. The fit takes the one whole cycle from 60 us, which gives the
+* gain of a cycle 1 ms later to 0.0001 dB.
 Vinp inp_src 0 sin({vcm+offset} {amplitude} 1k 50u)
 Vinn inn_src 0 {vcm}
 Rinp inp_src inp 1k
@@ -34,15 +36,23 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 
 .control
 .include op_check.inc
-if op_error > 50
-  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save inp inn out vdd#branch vdd xdut.xopen.settle xdut.xopen.settle_out
-  tran 100n 2m 0 2u
+  * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
+  * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
+  * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
+  * truncation-error estimate tight at every edge. The startup bench at a 1 ns step limit is the
+  * reference for this setting (Runs outside CI, Timing reference of the control logic), and the
+  * logic check below guards every run. This bench keeps a 2 us step limit for its length;
+  * CLK's pulse source still puts a breakpoint at every edge.
+  option trtol=1
+  tran 100n 1.06m 0 2u
   * schedule from the RTL: RST_N released at 2 us, pulse from the third rising CLK edge
-  set logic_on_us = 4.5
-  set logic_off_us = 28.5
-  set logic_out_off_us = 29.5
+  set logic_on_us = ( 4.5 )
+  set logic_off_us = ( 28.5 )
+  set logic_out_off_us = ( 29.5 )
   .include logic_check.inc
   if $?logic_off_schedule
     echo "control logic: the settle pulse is off the RTL's schedule, so no waveform is written"

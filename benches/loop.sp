@@ -42,34 +42,41 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n ota_out out loop_dut
 
 .control
 .include op_check.inc
-if op_error > 50
-  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  ac dec 50 100 100meg
+  set point_name = series
+  set point_sweep = ( dec 50 100 100meg )
+  .include point_run.inc
+  set series_good = $point_good
   let driven = v(ota_out)
   let returned = v(out)
   set first = $curplot
   alterparam select=1
   reset
   option gmin=$op_gmin_value
-  ac dec 50 100 100meg
-  let current = i(vinject)
-  let tv = -{$first}.driven/{$first}.returned
-  let ti = current/(1 - current)
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac crossover when loop_db=0
-  meas ac phase_c find loop_deg at=crossover
-  let fc_khz = crossover/1000
-  let pm = 180 + phase_c
-  echo "fc_khz = $&fc_khz"
-  if crossover > 30e3 and crossover < 300e3
-    echo "pm_deg = $&pm"
-  else
-    echo "crossover outside 30 to 300 kHz, so the phase margin does not count"
+  option klu
+  set point_name = shunt
+  .include point_run.inc
+  if $series_good = 1 and $point_good = 1
+    let current = i(vinject)
+    let tv = -{$first}.driven/{$first}.returned
+    let ti = current/(1 - current)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    meas ac crossover when loop_db=0
+    meas ac phase_c find loop_deg at=crossover
+    let fc_khz = crossover/1000
+    let pm = 180 + phase_c
+    echo "fc_khz = $&fc_khz"
+    if crossover > 30e3 and crossover < 300e3
+      echo "pm_deg = $&pm"
+    else
+      echo "crossover outside 30 to 300 kHz, so the phase margin does not count"
+    end
+    meas ac loop_1k_db find loop_db at=1k
   end
-  meas ac loop_1k_db find loop_db at=1k
 end
 .endc
 .end

@@ -1,6 +1,9 @@
 rudbioamp power-up and enable
 .include ../cells/rudbioamp.spice
 .param vdd=1.8 vcm=0.8 ramp=1
+* The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
+.param tmax=20n
+.csparam tmax_s={tmax}
 
 * SUPPLIES
 * The first run ramps VDD and VCM together in 10 us, the second starts with them up and raises EN.
@@ -15,11 +18,13 @@ Rinp vcm_src inp 1k
 Rinn vcm_src inn 1k
 
 * PINS
-* Each pin follows the supply ramp. RST_N is released once VDD and VCM are final.
-Vclock clock 0 pulse(0 1 0.5u 1n 1n 499n 1u)
+* EN follows the supply ramp, and RST_N is released once VDD and VCM are final. CLK starts with
+* its rising edge at 10.5 us, after the ramp and while RST_N still holds the logic, with the same
+* phase as in the other benches. A clock made by a behavioural source that follows VDD gives
+* ngspice no breakpoints at its edges, and ran the bench ten times slower.
+Vclock clk_src 0 pulse(0 {vdd} 10.5u 1n 1n 499n 1u)
 Benable enable 0 v = v(vdd_src) * (ramp > 0.5 ? 1 : (time > 40u ? 1 : 0))
 Breset reset 0 v = v(vdd_src) * (time > 12u ? 1 : 0)
-Bclk clk_src 0 v = v(vdd_src) * v(clock)
 Rclk clk_src clk 1k
 Rrst reset rst_n 1k
 Ren enable en 1k
@@ -42,27 +47,35 @@ let op_out = v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out
-if op_error > 50
-  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save vdd#branch xdut.xopen.xcore.vbp xdut.xopen.sump xdut.xopen.sumn out vdd xdut.xopen.settle xdut.xopen.settle_out
-  tran 10n 80u 0 20n
+  * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
+  * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
+  * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
+  * truncation-error estimate tight at every edge. The startup bench at a 1 ns step limit is the
+  * reference for this setting (Runs outside CI, Timing reference of the control logic), and the
+  * logic check below guards every run.
+  option trtol=1
+  tran 10n 80u 0 $&tmax_s
   * schedule from the RTL: RST_N released at 12 us, pulse from the third rising CLK edge
-  set logic_on_us = 14.5
-  set logic_off_us = 38.5
-  set logic_out_off_us = 39.5
+  set logic_on_us = ( 14.5 )
+  set logic_off_us = ( 38.5 )
+  set logic_out_off_us = ( 39.5 )
   .include logic_check.inc
   wrdata startup_ramp.txt i(vdd) v(xdut.xopen.xcore.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   alterparam ramp=0
   reset
   option gmin=$op_gmin_value
   option klu
-  tran 10n 100u 0 20n
+  option trtol=1
+  tran 10n 100u 0 $&tmax_s
   * schedule from the RTL: settle is held while EN is low, and the count starts once the EN
   * synchroniser sees EN rise at 40 us
-  set logic_on_us = 14.5
-  set logic_off_us = 66.5
-  set logic_out_off_us = 67.5
+  set logic_on_us = ( 14.5 )
+  set logic_off_us = ( 66.5 )
+  set logic_out_off_us = ( 67.5 )
   .include logic_check.inc
   if $?logic_off_schedule
     echo "control logic: a settle pulse is off the RTL's schedule, so no waveform is written"

@@ -1,6 +1,9 @@
 rudbioamp test-mode step, tester procedure
 .include ../cells/rudbioamp.spice
 .param vdd=1.8 vcm=0.8 cload=4p
+* The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
+.param tmax=20n
+.csparam tmax_s={tmax}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -15,7 +18,8 @@ Rinn inn vcm_src 10G
 
 * PINS
 * CLK runs and RST_N is released at power-up, MODE is already 1, so test mode is entered
-* with the settle pulse that follows reset release.
+* with the settle pulse that follows reset release. TSTEP waits until 60 us, well after the
+* output hold opens at 31.5 us, so that the step does not land on the release transient.
 Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
 Rrst rst_src rst_n 1k
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -24,7 +28,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vmode mode_src 0 {vdd}
 Rmode mode_src mode 1k
-Vts ts_src 0 pwl(0 {vcm} 40u {vcm} 40.1u {vcm+0.1} 80u {vcm+0.1} 80.1u {vcm})
+Vts ts_src 0 pwl(0 {vcm} 60u {vcm} 60.1u {vcm+0.1} 100u {vcm+0.1} 100.1u {vcm})
 Rts ts_src tstep 1k
 
 * LOAD
@@ -34,24 +38,41 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
 
 .control
 .include op_check.inc
-if op_error > 50
-  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save out vdd xdut.xopen.settle xdut.xopen.settle_out
-  tran 10n 120u 0 20n
+  * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
+  * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
+  * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
+  * truncation-error estimate tight at every edge. The startup bench at a 1 ns step limit is the
+  * reference for this setting (Runs outside CI, Timing reference of the control logic), and the
+  * logic check below guards every run.
+  option trtol=1
+  tran 10n 140u 0 $&tmax_s
   * schedule from the RTL: RST_N released at 2 us with MODE already 1, so the pulse after reset
   * restarts when the MODE synchroniser sees test mode
-  set logic_on_us = 4.5
-  set logic_off_us = 30.5
-  set logic_out_off_us = 31.5
+  set logic_on_us = ( 4.5 )
+  set logic_off_us = ( 30.5 )
+  set logic_out_off_us = ( 31.5 )
   .include logic_check.inc
-  meas tran out_20us find v(out) at=60u
-  meas tran out_before find v(out) at=39.9u
-  let step_20us_mv = 1000*(out_20us - out_before)
+
+  * EDGES
+  * OUT is averaged over whole clock periods, so that the clock's feedthrough does not enter
+  * a comparison of 0.2 mV.
+  meas tran rise_before avg v(out) from=59u to=60u
+  meas tran rise_after avg v(out) from=79u to=80u
+  meas tran fall_before avg v(out) from=99u to=100u
+  meas tran fall_after avg v(out) from=119u to=120u
+  let edge_rise_mv = 1000*(rise_after - rise_before)
+  let edge_fall_mv = 1000*(fall_after - fall_before)
+  let edge_difference_mv = abs(edge_rise_mv + edge_fall_mv)
   if $?logic_off_schedule
     echo "control logic: the settle pulse is off the RTL's schedule, so no figure is printed"
   else
-    echo "step_20us_mv = $&step_20us_mv"
+    print edge_rise_mv
+    print edge_fall_mv
+    print edge_difference_mv
     set wr_singlescale
     set wr_vecnames
     wrdata step.txt v(out)

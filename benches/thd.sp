@@ -40,8 +40,8 @@ Clin lin 0 100p
 
 .control
 .include op_check.inc
-if op_error > 50
-  echo "operating point: a summing node or OUT is over 50 mV from VCM, so no figure is printed"
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save out lin
   tran 1u 6m 0 1u

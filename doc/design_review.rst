@@ -97,3 +97,86 @@ The plan was reviewed before design work, by reading it and the specification wi
      - minor
      - The procedure reads the step through the chip's own ADC, with OUT loaded by at most 4 pF. No test buffer is added.
      - ``step`` bench with 4 pF on OUT.
+
+Review of the settle hold and the mirror change
+-----------------------------------------------
+
+Two changes to the OTA were reviewed before they were run at every corner, by a reviewer with no part in them who was given the specification, the plan and the change. The first holds M6's gate at a replica of the reference branch (XMR1, XMR2) while OUT is held, in place of the clamp to VSS. The second replaced each mirror device by two L = 20 um devices in series at gm/ID 7, for the noise stretch row. The reviewer ran the project's benches on three copies of the tree (the change, the old OTA, and the hold alone) and its own decks at crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The stacked mirror raised d1 from 0.69 V to 0.80 to 0.85 V, leaving M1 157 to 250 mV at the hot corners. The offset changed sign between ss_cold and ff_hot, and settle stored it 26 times: the quiet baseline reached 11 mV at ss_cold and 21 mV at ff_hot, where settle_kick failed with 21.7 mV.
+     - major
+     - The single-device mirror was kept, and the noise stretch row stays listed.
+     - ``settle_kick`` and ``settle_baseline`` (live = 0) at every corner.
+   * - H2
+     - With the same offset, the startup row failed at fs, 70 C, 1.98 V: OUT stayed 68 mV from its operating point after the settle pulse.
+     - major
+     - Same as H1. The crossing fs, 70 C, 1.98 V was added to the crossings run.
+     - ``make crossings`` (runs outside CI).
+   * - H3
+     - The hold current became so small at ss_cold (0.0004 uA) that sign-off took the figure for one printed in the wrong unit and reported the row as not measured.
+     - minor
+     - The settle bench lists hold_ua as printed in uA.
+     - ``settle_hold_current`` at every corner.
+   * - H4
+     - The stacked mirror's pole fell from about 12 to 4 times the crossover and cost about 4 degrees of phase margin.
+     - minor
+     - Same as H1.
+     - ``phase_margin`` at every corner and both loads.
+
+The reviewer found the hold itself sound: the current into the hold was 0.02, 0.0004 and 0.15 uA at tt, ss_cold and ff_hot, OUT's excursion after release no larger than its final offset, the test step settled in 10.5 us at ss_cold with its edges 0.002 mV apart, and the replica adds 0.37 uA of supply current.
+
+Repairs after the review of the first cut
+-----------------------------------------
+
+The first cut met every binding row on the schematic, and a review of it asked for eight repairs before the core was drawn. Each is listed with the test or run that covers it; the figures are in the README (CI) and in the notes on the runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Item
+     - Finding
+     - Repair
+     - Covered by
+   * - 1
+     - OUT jumped by 250 to 390 mV each time the output hold opened, and the tail was still moving when the step bench stepped TSTEP.
+     - M6's gate is held at a replica of the reference branch during settle (reviewed above, H1 to H4); TSTEP steps at 60 us, well after the hold opens.
+     - Project rows ``settle_kick`` (at most 20 mV, quiet inputs), ``settle_hold_current`` and ``step_edges`` (edges equal within 0.2 mV) at every corner; ``make crossings``.
+   * - 2
+     - The transistor-level logic left the RTL's schedule under integration (skipped counts, early pulses), and only the first settle pulse was checked.
+     - The clocked benches integrate with trtol 1 at a 20 ns step limit; ``logic_check.inc`` checks every settle pulse of a run.
+     - Every clocked bench prints ``logic_error_us`` and no figure when an edge is over 0.2 us off; ``make timing-reference`` runs the startup bench at a 1 ns limit.
+   * - 3
+     - The small-signal benches checked op's point but not their own analysis's; false converged points passed a 50 mV acceptance; op-gmin unresolved.
+     - ``point_run.inc`` checks the point each ac and noise analysis used and retries with a larger gmin; 20 mV acceptance and 5 mV between the summing nodes; each retry from a reset circuit.
+     - ``ac``, ``loop``, ``noise`` and ``cmrr`` benches print their analysis's own point error and gmin; the effect of the larger gmin at tt is a run outside CI (``-D gmin=...``), and op-gmin stays on the open list with it.
+   * - 4
+     - The pseudo-resistors' noise was counted as none.
+     - The bench adds the shot noise of their leakage as an equivalent thermal current from their operating-point conductances, a contributor of its own.
+     - ``noise`` row, share ``pseudo_res_leak``; the ``injected`` case of the noise tests.
+   * - 5
+     - The mirror gave 69% of the noise power at tt.
+     - One attempt with a stacked low gm/ID mirror, rejected by the review above (H1, H2, H4).
+     - ``noise_stretch`` stays listed with its figure.
+   * - 6
+     - Common-mode rejection at 50 Hz was 52 to 65 dB.
+     - A bench and two project rows; the redesign of the first stage comes after the specification is built.
+     - Project rows ``cmrr`` (every corner) and ``cmrr_mismatch`` (20 samples at tt); ``cmrr`` listed where missed.
+   * - 7
+     - The corner crossings predated the logic-timing fix.
+     - Run again on the extracted core from ``make crossings``, with the slow-against-fast and fast-against-slow crossings added.
+     - ``make crossings``, recorded with its command in the notes on the runs outside CI.
+   * - 8
+     - The untrimmed output offset was not reported.
+     - The ac bench prints OUT's offset from VCM.
+     - Project rows ``output_offset_mean`` and ``output_offset_sigma`` over 20 samples at every corner; the README gives both per corner.

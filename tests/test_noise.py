@@ -118,6 +118,17 @@ def test_ngspice_divider(cli, cases):
     assert outcome.figures["share_other_pct"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_ngspice_injected_current(cli, cases):
+    # a 4 kohm resistor's noise current copied onto the divider's output adds 750/4000 of 4kT(R1||R2)
+    density = math.sqrt(4 * BOLTZMANN * 300.15 * 750 * (1 + 750 / 4000)) / 0.75
+    outcome = cli("noise", cases / "injected.txt", "--f1", 1, "--f2", 5000,
+                  "--group", "divider=_r[12]", "--group", "leak=_rleak")
+    assert outcome.returncode == 0, outcome.stderr
+    assert outcome.figures["vn_uvrms"] == pytest.approx(1e6 * density * math.sqrt(4999), rel=0.01)
+    assert outcome.figures["share_leak_pct"] == pytest.approx(100 * 0.1875 / 1.1875, abs=0.1)
+    assert outcome.figures["share_other_pct"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_group_matching_nothing_fails(cli, cases):
     outcome = cli("noise", cases / "divider.txt", "--f1", 1, "--f2", 5000, "--group", "input=xinp")
     assert outcome.returncode != 0

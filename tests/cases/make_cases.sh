@@ -5,7 +5,7 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
 printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$scratch/.spiceinit"
-for deck in sine step divider; do
+for deck in sine step divider injected; do
     cp "$here/$deck.cir" "$scratch/"
     (cd "$scratch" && ngspice -b "$deck.cir" > "$deck.log" 2>&1) || {
         cat "$scratch/$deck.log" >&2

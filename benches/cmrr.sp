@@ -1,0 +1,60 @@
+rudbioamp common-mode rejection at 50 Hz
+.include ../cells/rudbioamp.spice
+.param vdd=1.8 vcm=0.8 common=0
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 10k
+
+* ELECTRODES
+* The first run drives the electrodes apart, the second together, both through equal 1 kohm.
+Vinp inp_src 0 dc {vcm} ac {0.5 + 0.5*common}
+Vinn inn_src 0 dc {vcm} ac {-0.5 + 1.5*common}
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
+
+* PINS
+Vrst rst_src 0 0
+Rrst rst_src rst_n 1k
+Vclk clk_src 0 0
+Rclk clk_src clk 1k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vmode mode_src 0 0
+Rmode mode_src mode 1k
+Vts ts_src 0 {vcm}
+Rts ts_src tstep 1k
+
+* LOAD
+Cload out vss 4p
+
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+
+.control
+.include op_check.inc
+if $op_good = 0
+  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+else
+  set point_name = differential
+  set point_sweep = ( dec 20 10 1k )
+  .include point_run.inc
+  if $point_good = 1
+    meas ac differential_db find vdb(out) at=50
+    set differential_value = "$&differential_db"
+    alterparam common=1
+    reset
+    option gmin=$op_gmin_value
+    option klu
+    set point_name = common
+    .include point_run.inc
+    if $point_good = 1
+      meas ac common_db find vdb(out) at=50
+      let cmrr = $differential_value - common_db
+      echo "cmrr_db = $&cmrr"
+    end
+  end
+end
+.endc
+.end

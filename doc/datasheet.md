@@ -20,7 +20,7 @@ CLK must stay at 1 MHz within 10% while a settle pulse can run, because the puls
 
 ## Operation
 
-After power-up, EN rising and every MODE change, a settle pulse holds the summing nodes and OUT at VCM for 24 clock cycles. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is clamped to VSS, so the hold sinks only the current of the output pull-up (under 1 uA). While EN is low the settle pulse is held on, and the count starts when EN rises again. EN reaches the bias reference directly, so the bias starts without a clock.
+After power-up, EN rising and every MODE change, a settle pulse holds the summing nodes and OUT at VCM for 24 clock cycles. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. While EN is low the settle pulse is held on, and the count starts when EN rises again. EN reaches the bias reference directly, so the bias starts without a clock.
 
 | Output of the control logic | Reset | Normal | Test |
 |---|---|---|---|
@@ -28,7 +28,7 @@ After power-up, EN rising and every MODE change, a settle pulse holds the summin
 | inject (Ct to TSTEP) | off | off | on |
 | hold (Ct to VCM) | on | on | off |
 | settle (summing nodes to VCM) | off | pulse | pulse |
-| settle_out (OUT to VCM, M6 off) | off | pulse, one cycle longer | pulse, one cycle longer |
+| settle_out (OUT to VCM, M6's gate on the replica) | off | pulse, one cycle longer | pulse, one cycle longer |
 
 Each pin change takes effect three clock cycles later, after its two-stage synchroniser. inject and hold are never on in the same cycle. Entering test mode, hold opens with the start of settle and park and inject close one cycle later. Leaving test mode, park and inject open first and hold closes one cycle later.
 
@@ -41,7 +41,7 @@ Note that settle stores whatever the electrodes carry when it opens, and the OTA
 1. Apply VDD and VCM, with EN = 1 and CLK running at 1 MHz.
 2. Release RST_N once VDD and VCM are final.
 3. Hold INP and INN at VCM or leave them open. Set MODE = 1 with TSTEP at VCM.
-4. Wait for the settle pulse to end (30 us is enough).
+4. Wait 60 us. The settle pulse and OUT's hold end about 30 us after the mode change, and OUT's excursion after the hold opens stays within the project row settle_kick (20 mV) and is gone well before 60 us: the step bench steps TSTEP 58 us after RST_N is released with MODE at 1, and its two edges agree within 0.2 mV at every corner (row step_edges).
 5. Step TSTEP by +100 mV and read OUT 20 us later.
 
 The expected step at OUT is -200 mV. OUT must be read through the chip's own ADC, or any path that loads OUT with at most 4 pF. A tester channel on a pad (20 pF or more) slows the output stage and makes it ring, so OUT must never be sampled from a pad directly.

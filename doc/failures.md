@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the design, with its cause and the fix.
 
 ## Start-up leg held the reference on
 The first start-up leg, four pfet_01v8_lvt devices of 0.42/20 um in series, sourced about 0.22 uA at tt. The pull-down on the kick node was a quarter unit and could not sink that, so the kick node stayed at 1.2 V and the injection device kept pushing current into the reference. M6's copy then carried 0.97 uA against a reference current of 0.36 uA.
@@ -53,3 +53,55 @@ Fix: the startup measurement adds the clock's share to the operating point's cur
 ## Operating point lost in two ss_cold mismatch samples
 With Gear's method and the extracted logic, the operating-point check's 2 ns transient fallback stopped on a too-small time step in the ac bench's samples 12 and 16 at ss_cold. That is an ngspice error, which voids the run, so the check never got to retry with a larger gmin and the gain row of every mismatch sample went unmeasured.
 Fix: the check's own operating point falls back to 20 ns of trapezoidal transient; the analyses after it get the deck's Gear method back with the reset. All 20 samples at ss_cold then reach a point (at gmin 1e-13 or 1e-12 S).
+
+## Output kick when the output hold opened
+Every time settle_out opened, OUT jumped by 250 to 390 mV and took 6 to 8 us to come back within 5 mV, at every corner (292 mV at tt in the settle bench). While OUT was held, M6's gate was clamped to VSS, so on release M7 pulled OUT up unopposed until the first stage had recharged the gate. The tail of the kick was still moving when the step bench stepped TSTEP, so the two edges of the test step differed by 14 mV at ss, 70 C and 1.62 V.
+Fix: while OUT is held, M6's gate is connected to a replica of the reference branch (one PMOS unit from vbp into a diode-connected copy of the NMOS unit), so M6 sinks exactly M7's current and the first stage restarts from its operating point. The excursion after release fell to 4.4 mV at tt, and the current into the hold from 0.74 uA to 0.06 uA. The project row settle_kick now holds it.
+
+## Stacked mirror for the noise stretch row moved the offset
+The one attempt at the noise stretch row replaced each mirror device by two L = 20 um devices in series at gm/ID 7, with the gate area grown to 440 um² a side. The input noise fell from 6.6 to 4.8 to 5.0 uVrms at the three corners, but the mirror's gate voltage rose from 0.69 V to 0.80 to 0.85 V, which left M1 with only 157 to 250 mV across it at the hot corners. The pair's output conductance then set an offset whose sign changed between ss_cold and ff_hot, so no width ratio could cancel it. Settle stored it 26 times at OUT: the quiet baseline after settle reached 21 mV at ff_hot and 72 mV at fs, 70 C, 1.98 V, where the startup row failed. The mirror pole also fell from about 12 to 4 times the crossover.
+Fix: the single-device mirror was kept. The noise stretch row stays listed with its figure.
+
+## Noise groups lost on the extracted core
+With the drawn core in the whole amplifier, every device of the core is renamed by the extraction (X0, X1, ...), so the noise bench's groups by instance name (xcore.x2.xm1 for the pair) matched nothing and noise.py refused the run.
+Fix: python/roles.py finds each group from the nets on a device's terminals (the pair has its gate on a summing node, the mirror on d1, the second stage its drain on ota_out), in the extracted netlist or in the flattened schematic alike, and passes the groups to noise.py.
+
+## Compensation capacitor drawn small
+The kit's cap_mim_m3_1 generator stops at 30 um a side. Asked for 33 x 33 um, it drew 30 x 30 um without a word, and LVS caught the difference (900 against 1089 um²).
+Fix: Cc is two units of 30 x 18.15 um in parallel, with the same area. The perimeter term adds about 0.5% of capacitance.
+
+## DRC on the small switches and on the via grid
+Three rules failed in the first drawing: metal 1 minimum area on the lower gate pad of the L = 0.15 um devices (0.067 um²), because only the upper pads were wired; metal 2 spacing of 0.37 um between the gate and body connections of the same devices; and 0.145 um vias where boxes were centred on 2.5 nm coordinates.
+Fix: the lower pads are extended, the gate's via is moved aside, and every via centre is snapped to the 5 nm grid.
+
+## Summing nodes coupled through the array wiring
+The first metal 5 lines of the top plates ran over the other side's plates and coupled sump to sumn by 336 fF.
+Fix: the lines run in the gaps between the array's rows, which brought the coupling to 129 fF.
+
+## Small-signal analyses on a point nobody checked
+The ac, loop and noise benches checked the point that op found, but each ac and noise analysis solves its operating point again. At ss_cold with gmin at 1e-16 S the ac analysis's own Newton iteration failed, ngspice fell back to its transient point with OUT 615 mV from VCM, and the bench still printed a gain of -21.0 dB.
+Fix: point_run.inc reads the point that the analysis itself used from the devices' drain-source voltages (each switch on sump, sumn and OUT has VCM on its other side; each pseudo-resistor's element voltages add up to its midpoint), checks it as op's is checked, and runs the analysis again with gmin ten times larger until it passes. The ac, loop, noise and cmrr benches all use it and print the gmin of their own analysis.
+
+## Converged points that were not the circuit's
+The loop bench at ff, 0 C and 1.98 V accepted a point with the summing nodes 17 mV low and the pseudo-resistor midpoints 45 mV low (op_error_mv 45.4 at gmin 1e-12 S), which ngspice had declared converged; other decks on the same netlist reached VCM within 0.03 mV there. The 50 mV acceptance let it through, and an error on the summing nodes is multiplied by the gain. Trials with .nodeset at VCM on these nodes gave such false points too.
+Fix: a point counts only within 20 mV of VCM on sump, sumn, OUT and both midpoints, and with sump within 5 mV of sumn (the OTA holds its inputs within its offset, under 2 mV in every mismatch sample); no nodesets are used.
+
+## A failed attempt spoiled the next one
+After a failed op at ss and 0 C, the retry at gmin 1e-13 S missed a point that op finds at 1e-13 S from a fresh start, because ngspice started the retry from the failed attempt's state.
+Fix: each attempt of the gmin ladder, in op_check.inc and in point_run.inc, starts from a reset circuit.
+
+## Noise analysis without a point at sf and at ff with slow passives
+The noise bench printed no figure at sf, 27 C, 1.8 V (point 104 mV off) and at ff, 70 C, 1.62 V with res and cap high (73 mV off), at every gmin up to 1e-12 S. Under a noise analysis ngspice gives the kit's transistors 1 mohm source and drain resistors, and its Newton iteration then fails where op and ac converge.
+Fix: the noise analysis's own ladder goes on to 1e-11 S, where gmin puts the high-pass corner near 0.2 Hz, still under the band, and the bench prints the gmin it used (noise_gmin_fs).
+
+## Pseudo-resistors without noise
+The noise bench gave the pseudo-resistors a 0% share at every corner. Their value comes from junction leakage, and the kit's junction model makes no shot noise in .noise.
+Fix: at zero bias the leakage's shot noise equals 4kT times the junction conductance, so the bench reads each stack's junction and channel conductances at the operating point, forms the equivalent noise resistance, and copies its thermal noise current across the stack through a noiseless current-controlled source. It is its own contributor (pseudo_res_leak) from the same run: 3.4% of the noise power at ff_hot.
+
+## Control logic off the RTL's schedule under integration
+With a 20 ns step limit and ngspice's default trtol of 7, the startup bench's EN run skipped settle counts (7 to 5, 13 to 9) and settle_out fell together with settle at sf, 27 C, 1.8 V and at ff, 0 C, 1.98 V, so the bench printed no figure; at ss_cold a settle pulse came one cycle early. With a 10 ns limit or trtol 1 the pulses were on the schedule. The check of the schedule looked only at the first pulse of a run.
+Fix: the clocked benches integrate with trtol 1 at their step limit, logic_check.inc checks every settle pulse of a run (a skipped, an extra or a missing pulse fails too), and the startup bench runs again at a 1 ns step limit as a timing reference outside CI (see the notes on the runs outside CI).
+
+## Startup bench over the time-out
+With the extracted core and trtol 1, the startup bench at tt had not finished after signoff's 30 minutes. Its CLK came from a behavioural source that multiplied a pulse by the supply ramp, so ngspice had no breakpoints at the clock's edges and cut its steps at every edge by trial: 10 us of the run took minutes where a pulse source took 18 s, with or without the 1 ohm supply resistor.
+Fix: CLK is a pulse source at VDD from 10.5 us, after the ramp and while RST_N still holds the logic, with the same phase as before.
