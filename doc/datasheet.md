@@ -45,3 +45,9 @@ Note that settle stores whatever the electrodes carry when it opens, and the OTA
 5. Step TSTEP by +100 mV and read OUT 20 us later.
 
 The expected step at OUT is -200 mV. OUT must be read through the chip's own ADC, or any path that loads OUT with at most 4 pF. A tester channel on a pad (20 pF or more) slows the output stage and makes it ring, so OUT must never be sampled from a pad directly.
+
+## Layout
+
+![The drawn core](plots/core_layout.png)
+
+The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml, CI run named in the README). The pseudo-resistors, switches and control logic are not drawn yet.

@@ -72,10 +72,10 @@ The 1 ns figures come from run T. The 20 ns figures are the same benches at the 
 |---|---|---|---|---|---|
 | tt | startup | 0.00106 | 0.00107 | 14.62 us | 14.64 us |
 | tt | step | 0.00106 | 0.00105 | 7.6828 us, edges 0.0003 mV apart | 7.6823 us, 0.0009 mV |
-| ss_cold | startup | 0.00144 | SSC_STARTUP_ERR | 15.00 us | SSC_STARTUP |
-| ss_cold | step | 0.00144 | SSC_STEP_ERR | 12.113 us, 0.0028 mV | SSC_STEP |
-| ff_hot | startup | 0.00088 | FFH_STARTUP_ERR | 14.41 us | FFH_STARTUP |
-| ff_hot | step | 0.00088 | FFH_STEP_ERR | 5.4687 us, 0.0028 mV | FFH_STEP |
+| ss_cold | startup | 0.00144 | 0.00144 | 15.00 us | 15.00 us |
+| ss_cold | step | 0.00144 | 0.00144 | 12.113 us, 0.0028 mV | 12.112 us, 0.0038 mV |
+| ff_hot | startup | 0.00088 | 0.00088 | 14.41 us | 14.40 us |
+| ff_hot | step | 0.00088 | 0.00087 | 5.4687 us, 0.0028 mV | 5.4678 us, 0.0033 mV |
 | sf_27c_1v8 | startup | 0.00101 | 0.00102 | 14.66 us | 14.68 us |
 | sf_27c_1v8 | step | 0.00102 | 0.00102 | 7.7389 us, 0.0003 mV | 7.7383 us, 0.0002 mV |
 | ff_0c_1v98 | startup | 0.00087 | 0.00087 | 14.54 us | 14.54 us |
