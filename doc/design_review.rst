@@ -70,7 +70,7 @@ The plan was reviewed before design work, by reading it and the specification wi
    * - R12
      - A 1 MHz CLK with 1 ns edges puts a breakpoint in every microsecond.
      - minor
-     - CLK is stopped in the THD deck. The function deck is 2 ms long with CLK running.
+     - CLK is stopped in the THD deck. The function deck runs with CLK, cut from 2 ms to 1.06 ms, what its sine fit needs.
      - CI wall time, recorded in the README.
    * - R13
      - pfet_01v8 switches have no overdrive at 0.8 V from 1.62 V at ss and 0 C.
