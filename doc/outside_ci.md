@@ -4,7 +4,7 @@ The locked corners pair the slow models with the low supply and the cold end, an
 
 ## Runs on the extracted core
 
-Every run in this part was made on the files of the commit that added this section, with the core drawn by layout/core.py and extracted (signoff/rudbioamp.toml lists its layout with parasitics "c"), without mismatch samples. Each run wrote to its own folder under build/.
+Every run in this part was made on the files of commit b4fa978, with the core drawn by layout/core.py and extracted (signoff/rudbioamp.toml lists its layout with parasitics "c"), without mismatch samples. Each run wrote to its own folder under build/.
 
 | Run | Command | What it gave |
 |---|---|---|
