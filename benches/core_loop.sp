@@ -42,13 +42,7 @@ optran 1 1 1 10n 20n 0
 option method=trap
 set op_gmin_value = $gmin
 op
-let op_error = max(max(abs(v(sump) - v(vcm_src)), abs(v(sumn) - v(vcm_src))), abs(v(out) - v(vcm_src)))
-let op_error = 1000*max(op_error, max(abs(v(xrp.n2) - v(vcm_src)), abs(v(xrn.n2) - v(vcm_src))))
-let op_diff = 1000*abs(v(sump) - v(sumn))
-set op_good = 1
-if op_error > 10 or op_diff > 1 or v(vcm_src) < 0.7
-  set op_good = 0
-end
+.include core_op_error.inc
 while $op_good = 0
   if $op_gmin_value >= 0.99e-12
     break
@@ -57,13 +51,7 @@ while $op_good = 0
   set op_gmin_value = "$&op_next"
   option gmin=$op_gmin_value
   op
-  let op_error = max(max(abs(v(sump) - v(vcm_src)), abs(v(sumn) - v(vcm_src))), abs(v(out) - v(vcm_src)))
-  let op_error = 1000*max(op_error, max(abs(v(xrp.n2) - v(vcm_src)), abs(v(xrn.n2) - v(vcm_src))))
-  let op_diff = 1000*abs(v(sump) - v(sumn))
-  set op_good = 1
-  if op_error > 10 or op_diff > 1 or v(vcm_src) < 0.7
-    set op_good = 0
-  end
+  .include core_op_error.inc
 end
 let op_fs = floor($op_gmin_value*1e15 + 0.5)
 echo "op_error_mv = $&op_error"
@@ -75,70 +63,42 @@ option klu
 
 * LOOP GAIN
 * Each ac run solves its own point after the reset, so the pseudo-resistor voltages are read back
-* from their devices and the run is repeated with a larger gmin while they are off.
+* from their devices and the run is repeated with a larger gmin while they are off. The series
+* run's voltages are kept before the shunt run replaces the circuit's source.
 set loop_good = 1
 if $op_good = 0
   echo "operating point: over 10 mV from VCM or 1 mV between the summing nodes, so no figure is printed"
 else
-  set point_gmin_value = $op_gmin_value
-  ac dec 50 100 100meg
-  let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
-  while point_error > 10
-    if $point_gmin_value >= 0.99e-12
-      break
+  foreach point_select 0 1
+    set point_name = series
+    if $point_select = 1
+      set point_name = shunt
+      let driven = v(ota_out)
+      let returned = v(out)
+      set first = $curplot
+      alterparam select=1
+      reset
+      option gmin=$op_gmin_value
     end
-    let point_next = $point_gmin_value*10
-    set point_gmin_value = "$&point_next"
-    option gmin=$point_gmin_value
+    set point_gmin_value = $op_gmin_value
     ac dec 50 100 100meg
-    let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
-  end
-  let point_fs = floor($point_gmin_value*1e15 + 0.5)
-  echo "series_op_error_mv = $&point_error"
-  echo "series_gmin_fs = $&point_fs"
-  if point_error > 10
-    set loop_good = 0
-  end
-  let driven = v(ota_out)
-  let returned = v(out)
-  set first = $curplot
-  alterparam select=1
-  reset
-  option gmin=$op_gmin_value
-  set point_gmin_value = $op_gmin_value
-  ac dec 50 100 100meg
-  let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-  let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
-  while point_error > 10
-    if $point_gmin_value >= 0.99e-12
-      break
+    .include core_point_error.inc
+    while point_error > 10
+      if $point_gmin_value >= 0.99e-12
+        break
+      end
+      let point_next = $point_gmin_value*10
+      set point_gmin_value = "$&point_next"
+      option gmin=$point_gmin_value
+      ac dec 50 100 100meg
+      .include core_point_error.inc
     end
-    let point_next = $point_gmin_value*10
-    set point_gmin_value = "$&point_next"
-    option gmin=$point_gmin_value
-    ac dec 50 100 100meg
-    let point_p12 = (@m.xrp.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_p34 = (@m.xrp.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrp.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrp.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_n12 = (@m.xrn.xe1.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe1.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe2.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe2.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_n34 = (@m.xrn.xe3.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe3.xpa.msky130_fd_pr__pfet_01v8[vds]) + (@m.xrn.xe4.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xrn.xe4.xpa.msky130_fd_pr__pfet_01v8[vds])
-    let point_error = 1000*max(max(abs(point_p12), abs(point_p12 + point_p34)), max(abs(point_n12), abs(point_n12 + point_n34)))
-  end
-  let point_fs = floor($point_gmin_value*1e15 + 0.5)
-  echo "shunt_op_error_mv = $&point_error"
-  echo "shunt_gmin_fs = $&point_fs"
-  if point_error > 10
-    set loop_good = 0
+    let point_fs = floor($point_gmin_value*1e15 + 0.5)
+    echo "{$point_name}_op_error_mv = $&point_error"
+    echo "{$point_name}_gmin_fs = $&point_fs"
+    if point_error > 10
+      set loop_good = 0
+    end
   end
   let current = i(vinject)
   let tv = -{$first}.driven/{$first}.returned
