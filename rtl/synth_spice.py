@@ -25,7 +25,10 @@ def fail(message):
     sys.exit(f"synth_spice: {message}")
 
 
-def run_yosys(source, json_path, reader):
+def run_yosys(source, json_path, reader, verilog_path=None):
+    writes = [f"write_json {json_path}"]
+    if verilog_path:
+        writes.append(f"write_verilog -noattr {verilog_path}")
     script = "; ".join([
         f"{reader} {source}",
         f"synth -top {TOP} -flatten",
@@ -38,8 +41,7 @@ def run_yosys(source, json_path, reader):
         "insbuf -buf sky130_fd_sc_hd__buf_2 A X o:*",
         f"read_liberty -lib {LIBERTY}",
         "check -assert",
-        f"write_json {json_path}",
-    ])
+    ] + writes)
     env = dict(os.environ, TMPDIR="/tmp")
     try:
         result = subprocess.run(["yosys", "-p", script], env=env, capture_output=True,
@@ -229,22 +231,35 @@ def cell_copies(counts, cells, extracted):
 
 
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: synth_spice.py <rtl.sv> <out.spice>")
-    source, output = sys.argv[1], Path(sys.argv[2])
+    arguments = sys.argv[1:]
+    verilog = None
+    if len(arguments) == 4 and arguments[2] == "--verilog":
+        verilog = Path(arguments[3])
+        arguments = arguments[:2]
+    if len(arguments) != 2:
+        fail("usage: synth_spice.py <rtl.sv> <out.spice> [--verilog <out.v>]")
+    source, output = arguments[0], Path(arguments[1])
     for path in (Path(source), LIBERTY, CELL_SPICE, MAGICRC):
         if not path.is_file():
             fail(f"{path} not found")
 
+    # GATE NETLIST
+    # The Verilog netlist comes from the same Yosys run as the SPICE one, for gate-level
+    # simulation with the kit's functional cell models.
+    if verilog:
+        verilog.parent.mkdir(parents=True, exist_ok=True)
+        verilog.unlink(missing_ok=True)
     with tempfile.TemporaryDirectory(prefix="synth_spice_") as scratch:
         json_path = Path(scratch) / f"{TOP}.json"
-        code, log = run_yosys(source, json_path, "read_slang")
+        code, log = run_yosys(source, json_path, "read_slang", verilog)
         if code != 0 and "No such command: read_slang" in log:
-            code, log = run_yosys(source, json_path, "read_verilog -sv -noautowire")
+            code, log = run_yosys(source, json_path, "read_verilog -sv -noautowire", verilog)
         if code != 0:
             sys.stderr.write(log[-4000:] + "\n")
             fail(f"yosys failed on {source}")
         netlist = json.loads(json_path.read_text())
+    if verilog and not verilog.is_file():
+        fail(f"yosys wrote no {verilog}")
 
     if TOP not in netlist["modules"]:
         fail(f"module {TOP} missing from the Yosys netlist")
