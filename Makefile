@@ -4,7 +4,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference
+.PHONY: all sim test pytest logic gmid signoff pending clean layout crossings timing-reference
 
 all: build/rudbio_ctrl.spice gmid layout
 
@@ -20,10 +20,8 @@ build/gds/core.gds: layout/core.py cells/core.spice cells/bias_ref.spice cells/o
 gmid:
 	$(PYTHON) python/gmid.py --out build/gmid --jobs 2
 
-rtl-check:
-	@mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/rudbio_ctrl_tb rtl/rudbio_ctrl_tb.sv rtl/rudbio_ctrl.sv
-	vvp -n build/rtl/rudbio_ctrl_tb
+logic:
+	tb/run_logic.sh
 
 sim: build/rudbio_ctrl.spice build/gds/core.gds
 	signoff sim signoff/rudbioamp.toml function --corner tt
@@ -37,7 +35,7 @@ signoff: build/rudbio_ctrl.spice build/gds/core.gds
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: all rtl-check pytest signoff
+test: all logic pytest signoff
 
 clean:
 	rm -rf build spec

@@ -73,7 +73,8 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, Yosys, Magic, netg
 |---|---|
 | `make sim` | builds the control logic's netlist and runs the whole amplifier's function bench at tt, printing its figures |
 | `make layout` | draws the core with layout/core.py (gdstk and the kit's device generators in Magic) into build/gds/core.gds |
-| `make test` | builds everything (logic netlist, gm/ID tables, the core's GDS), runs the Icarus check and the Python tests, then `signoff run` on each configuration in signoff/: signoff/core.toml (the drawn core: DRC, LVS, extraction and its loop row) and signoff/rudbioamp.toml (the whole amplifier with the extracted core) |
+| `make logic` | the control logic's testbench and reset test in Icarus, on the RTL and on its Yosys netlist of sky130_fd_sc_hd cells (tb/run_logic.sh, the logic bench of signoff/rudbioamp.toml) |
+| `make test` | builds everything (logic netlist, gm/ID tables, the core's GDS), runs the logic bench and the Python tests, then `signoff run` on each configuration in signoff/: signoff/core.toml (the drawn core: DRC, LVS, extraction and its loop row) and signoff/rudbioamp.toml (the whole amplifier with the extracted core) |
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
@@ -85,10 +86,11 @@ CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks
 |---|---|
 | cells/ | one block a file, hand-written SPICE (bias_ref, ota, cap_array, core, pseudo_res, switches, rudbioamp) |
 | layout/ | core.py, which draws the core (bias_ref, the OTA with R_C and Cc, the capacitor array) with gdstk from the kit's device generators, and plot.py, which draws doc/plots/core_layout.png from the built GDS |
-| rtl/ | rudbio_ctrl in SystemVerilog, its first Icarus check and the script that synthesises it to a SPICE netlist of sky130_fd_sc_hd cells, each cell as Magic extracts it from the kit's layout |
+| rtl/ | rudbio_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist of sky130_fd_sc_hd cells, each cell as Magic extracts it from the kit's layout, and to a Verilog netlist of the same cells |
+| tb/ | the control logic's self-checking testbench, its cycle model, the reset test and the script that runs them |
 | benches/ | ngspice decks, one a bench, named as in signoff/rudbioamp.toml |
 | python/ | measurement code that the benches call (sine fit, THD, noise integration and its groups from device nets, settling and start-up times) and the gm/ID table script |
-| tests/ | pytest for python/, with the cases in tests/cases/ |
+| tests/ | pytest for python/, with the cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (the whole amplifier and the drawn core), the locked limits and the open items |
 | runs/ | configurations run outside CI (corner crossings, timing reference, fixed R_C) |
 | doc/ | datasheet, design review, design failure notes, runs outside CI, and plots/ (the layout picture) |
