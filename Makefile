@@ -4,7 +4,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference
+.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference flow
 
 all: build/rudbio_ctrl.spice gmid layout
 
@@ -52,3 +52,7 @@ crossings: build/rudbio_ctrl.spice build/gds/core.gds
 timing-reference: build/rudbio_ctrl.spice build/gds/core.gds
 	signoff sim runs/timing_reference.toml startup step --samples 0 -j $(JOBS) --out build/timing_reference \
 	  --corner ref_tt,ref_ss_cold,ref_ff_hot,ref_sf_27c_1v8,ref_ff_0c_1v98
+
+# The control logic through the kit's stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
