@@ -22,9 +22,10 @@ def period_average(time, value, period):
 
 
 def last_outside(time, value, reference, band):
+    """Time of the last sample outside the band, or None when the run ends outside it."""
     outside = np.abs(value - reference) > band * abs(reference)
     if outside[-1]:
-        raise waveform.DataError(f"still {value[-1]:.6g} at the end of the run, against {reference:.6g}")
+        return None
     if not outside.any():
         return time[0]
     return float(time[np.flatnonzero(outside)[-1] + 1])
@@ -49,6 +50,12 @@ def clock_current(table, period, end, count=10):
 
 
 def settle_times(table, reference, period, band, start, clock=0.0):
+    """Settle time of each signal from start.
+
+    A signal that is still outside its band when the run ends gets the run's length, which is
+    only a lower bound, and a note is printed. A reference that never starts then reads as a
+    missed row instead of as a failed run.
+    """
     times = {}
     for column, op_column, name in SIGNALS:
         time, value = table.scale, table.column(column)
@@ -58,10 +65,12 @@ def settle_times(table, reference, period, band, start, clock=0.0):
             target += clock
         if target == 0:
             raise waveform.DataError(f"operating point of {name} is zero, so no band can be drawn around it")
-        try:
-            times[name] = last_outside(time, value, target, band) - start
-        except waveform.DataError as error:
-            raise waveform.DataError(f"{table.path}: {name} {error}") from None
+        settled = last_outside(time, value, target, band)
+        if settled is None:
+            print(f"note: {table.path}: {name} is still {value[-1]:.6g} at the end of the run, against {target:.6g}, "
+                  f"so its settle time is given as the run's length")
+            settled = float(table.scale[-1])
+        times[name] = settled - start
     return times
 
 

@@ -47,7 +47,8 @@ def expected(start, tau, band=0.05):
 
 def run(capsys, *argv):
     startup.main([str(arg) for arg in argv])
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    lines = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if not line.startswith("note: ")}
 
 
 def slow(name, tau=2e-6):
@@ -97,13 +98,17 @@ def test_worst_signal_in_both_orders(tmp_path, capsys, first, second):
     assert figures[f"settle_{second}_us"] > figures[f"settle_{first}_us"]
 
 
-def test_dead_reference_fails(tmp_path):
+def test_dead_reference_reads_as_run_length(tmp_path, capsys):
     # the run settles on itself, but 20% below the operating point's current
     ramp = record(tmp_path / "ramp.txt", slow("out"), dict.fromkeys(FINAL, 10e-6))
     enable = record(tmp_path / "enable.txt", slow("out"), dict.fromkeys(FINAL, 40e-6))
-    with pytest.raises(SystemExit) as error:
-        startup.main([str(ramp), str(enable), str(operating_point(tmp_path / "op.txt", idd_shift=2e-6)), "--enable-at", "40e-6"])
-    assert "idd" in str(error.value.code)
+    startup.main([str(ramp), str(enable), str(operating_point(tmp_path / "op.txt", idd_shift=2e-6)), "--enable-at", "40e-6"])
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if not line.startswith("note: ")}
+    assert "note: " in out and "idd is still" in out
+    assert figures["settle_idd_us"] == pytest.approx(100)
+    assert figures["settle_us"] == pytest.approx(100)
+    assert figures["en_settle_us"] == pytest.approx(60)
 
 
 def test_clock_spikes_are_averaged(tmp_path, capsys):
