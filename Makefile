@@ -4,7 +4,7 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference
+.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference plots
 
 all: build/rudbio_ctrl.spice gmid layout
 
@@ -52,3 +52,17 @@ crossings: build/rudbio_ctrl.spice build/gds/core.gds
 timing-reference: build/rudbio_ctrl.spice build/gds/core.gds
 	signoff sim runs/timing_reference.toml startup step --samples 0 -j $(JOBS) --out build/timing_reference \
 	  --corner ref_tt,ref_ss_cold,ref_ff_hot,ref_sf_27c_1v8,ref_ff_0c_1v98
+
+# The datasheet's plots from the extracted core, outside CI, because they need matplotlib and
+# KLayout's Python module. The last line gives the commit and the run for the datasheet to name.
+PLOTS_RUN = signoff sim signoff/rudbioamp.toml noise loop step --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/plots
+
+plots: build/rudbio_ctrl.spice build/gds/core.gds
+	$(PLOTS_RUN)
+	$(PYTHON) python/plots.py noise build/plots doc/plots/noise_density.png
+	$(PYTHON) python/plots.py loop build/plots doc/plots/loop_gain_phase.png
+	$(PYTHON) python/plots.py step build/plots doc/plots/test_step.png
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core_layout.png
+	@commit=$$(git rev-parse --short HEAD); \
+	  [ -z "$$(git status --porcelain -- . ':!doc/plots')" ] || commit="$$commit with uncommitted changes"; \
+	  echo "plots made on commit $$commit by: $(PLOTS_RUN)"

@@ -76,6 +76,9 @@ else
       echo "crossover outside 30 to 300 kHz, so the phase margin does not count"
     end
     meas ac loop_1k_db find loop_db at=1k
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop.txt loop_db loop_deg
   end
 end
 .endc

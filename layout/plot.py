@@ -11,7 +11,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -30,11 +30,14 @@ def main():
         node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
         layer.next()
 
-    view.zoom_fit()
-    box = view.box()
-    height = int(args.width * box.height() / box.width())
+    # The image is framed on the top cell's own box, because the view's box after zoom_fit is
+    # square and would pad a tall core with white on both sides.
+    box = view.active_cellview().cell.dbbox()
+    margin = 0.02 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    height = round(args.width * box.height() / box.width())
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(args.png, args.width, height)
+    view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
