@@ -31,7 +31,7 @@ The plan was reviewed before design work, by reading it and the specification wi
      - A startup figure that compares the run with itself passes a dead reference, and a pfet_01v8 plus nfet_01v8 start-up leg needs about 1.68 V at ss_cold.
      - major
      - The startup figure compares supply current, vbp, sump, sumn and OUT with the operating point of the same corner. The start-up pull-up has its gate at full VDD, so it conducts at 1.62 V and 0 C.
-     - ``startup`` row at every corner. The planted fault that cuts the start-up leg is not built yet (listed).
+     - ``startup`` row at every corner, and the planted fault ``startup_leg_cut``, which ties the start-up device's gate to en_b and must fail that row.
    * - R5
      - The noise budget was worked at 27 C and nominal Cin. At ff_hot the flicker term, the noise gain and a 5e11 ohm pseudo-resistor brought the total to 7.7 uVrms.
      - major

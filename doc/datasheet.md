@@ -1,6 +1,6 @@
 # rudbioamp datasheet
 
-rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG electrodes, in sky130A 1.8 V devices. Each electrode drives a 20 pF input capacitor and a two-stage Miller OTA closes the loop through 1 pF, so the mid-band gain is 20 (26.0 dB). Pseudo-resistors across the feedback capacitors set the high-pass corner below 0.2 Hz. OUT sits at the system's common mode VCM and drives an ADC's sampling capacitor. The measured figures are in the results table of the README, each with the run that made it.
+rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG electrodes, in sky130A 1.8 V devices. Each electrode drives a 20 pF input capacitor and a two-stage Miller OTA closes the loop through 1 pF, so the mid-band gain is 20 (26.0 dB). Pseudo-resistors across the feedback capacitors set the high-pass corner well below 1 Hz. OUT sits at the system's common mode VCM and drives an ADC's 4 pF sampling capacitor. A test mode parks both electrodes at VCM and injects a step from the TSTEP pin through a 2 pF test capacitor, so a tester can check the gain path from pins.
 
 ## Ports
 
@@ -13,14 +13,14 @@ rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG elect
 | TSTEP | input | tester's step, at VCM, then VCM + 100 mV |
 | EN | input | 1 enables the bias and the OTA |
 | MODE | input | 0 normal, 1 test |
-| CLK | input | control clock, 1 MHz within 10% whenever settle can run |
-| RST_N | input | active-low asynchronous reset of the control logic |
-
-CLK must stay at 1 MHz within 10% while a settle pulse can run, because the pulse is a fixed count of 24 cycles and the startup figure depends on it. The control logic is also timed at 20 MHz, which covers faster clocks used elsewhere on the chip, but the settle timing is specified at 1 MHz only.
+| CLK | input | control clock, 1 MHz within 10% whenever a settle pulse can run |
+| RST_N | input | active-low reset of the control logic |
 
 ## Operation
 
-After power-up, EN rising and every MODE change, a settle pulse holds the summing nodes and OUT at VCM for 24 clock cycles. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. While EN is low the settle pulse is held on, and the count starts when EN rises again. EN reaches the bias reference directly, so the bias starts without a clock.
+In normal mode (MODE = 0) the electrodes reach the summing nodes through the input capacitors, the test capacitor's free plate is held at VCM, and OUT gives 20 times the differential input around VCM. The common-mode input is rejected by the capacitor match and by the OTA, and the electrodes' DC offsets are blocked by the input capacitors.
+
+After reset release, after EN rises and after every MODE change, the control logic runs a settle pulse. For 24 clock cycles it holds the summing nodes and OUT at VCM, so that a step on the input capacitors does not have to leak away through the pseudo-resistors. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. While EN is low the settle pulse is held on, and the count starts when EN rises again. EN reaches the bias reference directly, so the bias starts without a clock.
 
 | Output of the control logic | Reset | Normal | Test |
 |---|---|---|---|
@@ -30,24 +30,69 @@ After power-up, EN rising and every MODE change, a settle pulse holds the summin
 | settle (summing nodes to VCM) | off | pulse | pulse |
 | settle_out (OUT to VCM, M6's gate on the replica) | off | pulse, one cycle longer | pulse, one cycle longer |
 
-Each pin change takes effect three clock cycles later, after its two-stage synchroniser. inject and hold are never on in the same cycle. Entering test mode, hold opens with the start of settle and park and inject close one cycle later. Leaving test mode, park and inject open first and hold closes one cycle later.
+inject and hold are never on in the same cycle. Entering test mode, hold opens with the start of settle and park and inject close one cycle later. Leaving test mode, park and inject open first and hold closes one cycle later.
 
-Power-up must release RST_N only after VDD and VCM are final, with CLK running. The settle pulse after reset release then covers the bias start-up at every corner.
+### Clock and reset
 
-Note that settle stores whatever the electrodes carry when it opens, and the OTA's offset with a gain of 26. With a live input or a large offset, OUT's baseline is off until the pseudo-resistors recover it, which takes seconds to minutes. This is an open item of the first cut.
+- RST_N is asserted asynchronously and released through a two-stage synchroniser, so the logic leaves reset on the second CLK edge after RST_N rises.
+- EN and MODE each pass a two-stage synchroniser. A pin change takes effect on the third CLK edge after it.
+- The settle pulse starts with that edge and lasts 24 CLK cycles, and settle_out one cycle more. At 1 MHz OUT is released about 28 us after a pin change, and at 0.9 MHz about 31 us after it.
+- CLK must run at 1 MHz within 10% whenever a settle pulse can run. The pulse is a fixed count, and the start-up figures and the tester's wait below assume that clock.
+- The control logic closes timing at 20 MHz at the slow and fast corners with a 5% derate, which covers a faster clock elsewhere on the chip, but the settle timing is specified at 1 MHz only.
+- Power-up must release RST_N only after VDD and VCM are final, with CLK running. The settle pulse after reset release then covers the bias start-up at every corner.
+
+Note that settle stores whatever the electrodes carry when it opens, and the OTA's offset with a gain of 26. With a live input or a large offset, OUT's baseline is off until the pseudo-resistors recover it, which takes seconds to minutes. This is an open item (rows settle_baseline and settle_baseline_mismatch below).
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## Curves
+
+THD_CURVE
+
+![Input-referred noise density](plots/noise_density.png)
+
+The input-referred noise density of the extracted core from the noise bench's .noise analysis at the three corners. The integral from 1 Hz to 5 kHz is the noise row above.
+
+![Loop gain and phase](plots/loop_gain_phase.png)
+
+The loop gain at the output on the closed loop, by Tian's double injection between the OTA's output and OUT, with the feedback network, the pseudo-resistors and a 1 pF or 4 pF load in place. The markers give the crossover and the phase margin.
+
+![Test step](plots/test_step.png)
+
+OUT in test mode at the three corners. TSTEP rises by 100 mV at 60 us and falls back at 100 us. The lower panels show the settling of each edge into its 0.1% band.
+
+The three plots above are made by `make plots` (python/plots.py from the noise, loop and step benches, outside CI), run on commit ad62331 with `signoff sim signoff/rudbioamp.toml noise loop step --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots`. The circuits of that commit are the ones of the CI run named above.
 
 ## Tester procedure
 
-1. Apply VDD and VCM, with EN = 1 and CLK running at 1 MHz.
-2. Release RST_N once VDD and VCM are final.
-3. Hold INP and INN at VCM or leave them open. Set MODE = 1 with TSTEP at VCM.
-4. Wait 60 us. The settle pulse and OUT's hold end about 30 us after the mode change, and OUT's excursion after the hold opens stays within the project row settle_kick (20 mV) and is gone well before 60 us: the step bench steps TSTEP 58 us after RST_N is released with MODE at 1, and its two edges agree within 0.2 mV at every corner (row step_edges).
-5. Step TSTEP by +100 mV and read OUT 20 us later.
+The tester checks the gain path through the test capacitor. In test mode both electrodes are parked at VCM and TSTEP drives the 2 pF test capacitor, so a step of 100 mV on TSTEP gives -200 mV at OUT (Ct/Cf = 2). The step is read as a difference of two readings, so OUT's own offset drops out.
 
-The expected step at OUT is -200 mV. OUT must be read through the chip's own ADC, or any path that loads OUT with at most 4 pF. A tester channel on a pad (20 pF or more) slows the output stage and makes it ring, so OUT must never be sampled from a pad directly.
+1. Apply VDD and VCM with EN = 1, RST_N low and CLK running at 1 MHz.
+2. Release RST_N once VDD and VCM are final.
+3. Hold INP and INN at VCM or leave them open, hold TSTEP at VCM, and set MODE = 1.
+4. Wait 60 us after the MODE change (or after RST_N, if MODE was already 1).
+5. Read OUT through the chip's own ADC (reading A).
+6. Step TSTEP to VCM + 100 mV and wait 20 us. Read OUT (reading B).
+7. Return TSTEP to VCM and wait 20 us. Read OUT (reading C).
+8. Set MODE = 0 and wait 60 us before the amplifier is used.
+
+OUT must be read through the chip's own ADC, or any path that loads OUT with at most 4 pF. A tester channel on a pad (20 pF or more) slows the output stage and makes it ring, so OUT must never be sampled from a pad directly.
+
+The 60 us wait covers the release at every corner. The settle pulse ends and OUT is released about 28 us after the MODE change at 1 MHz, or 31 us at 0.9 MHz. The release kick is at most 8.75 mV and has decayed before 60 us, since the step bench, which steps TSTEP 60 us after RST_N is released with MODE at 1, sees its two edges agree within 0.0047 mV over the corners and the mismatch samples. The 20 us wait covers the step's settling to 0.1%, which takes at most 12.62 us (ss_cold, mismatch sample). The limits below come from run D2, the step bench at tt, ss_cold and ff_hot with 10 fixed-seed mismatch samples each (`signoff sim signoff/rudbioamp.toml step --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out build/step_window`, commit f5f9531, extracted core).
+
+| Test | Simulated, corners and mismatch | Pass limits |
+|---|---|---|
+| A - VCM, OUT's baseline in test mode | -15 to +24 mV | -40 to +40 mV |
+| B - A, step on the rising edge of TSTEP | -199.58 to -199.42 mV | -200.5 to -198.5 mV |
+| C - B, step on the falling edge of TSTEP | +199.42 to +199.58 mV | +198.5 to +200.5 mV |
+| (B - A) + (C - B) | within 0.005 mV | -0.5 to +0.5 mV |
+
+The step limits add 0.9 mV either side to the simulated window. That covers a single reading's output noise (about 140 uVrms at OUT over 5 kHz, so 0.9 mV is more than 6 sigma) and leaves a margin. The ADC's own gain error adds to them, as its relative gain error times 200 mV. A part whose step lies outside the limits has a broken input or feedback capacitor, a broken switch or a dead OTA. The baseline limit A covers the offset that settle stores (up to 23 mV over the mismatch samples) with margin. The test does not check the electrode inputs themselves, which stay parked.
 
 ## Layout
 
 ![The drawn core](plots/core_layout.png)
 
-The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml, CI run named in the README). The pseudo-resistors, switches and control logic are not drawn yet.
+The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml in the CI run named above). layout/plot.py draws the picture from the GDS that `make layout` builds. The pseudo-resistors, switches and control logic are not drawn yet. The control logic has been placed and routed on its own by the stock OpenROAD flow (flow/run.sh), in a 60 x 60 um die.

@@ -105,3 +105,7 @@ Fix: the clocked benches integrate with trtol 1 at their step limit, logic_check
 ## Startup bench over the time-out
 With the extracted core and trtol 1, the startup bench at tt had not finished after signoff's 30 minutes. Its CLK came from a behavioural source that multiplied a pulse by the supply ramp, so ngspice had no breakpoints at the clock's edges and cut its steps at every edge by trial: 10 us of the run took minutes where a pulse source took 18 s, with or without the 1 ohm supply resistor.
 Fix: CLK is a pulse source at VDD from 10.5 us, after the ramp and while RST_N still holds the logic, with the same phase as before.
+
+## A dead reference stopped the start-up figure
+With the start-up device's gate moved from kick to en_b (the planted fault startup_leg_cut), the beta multiplier stayed at zero current at tt and ss_cold, and python/startup.py stopped with "idd still ... at the end of the run". The bench then printed no settle time, so the startup row read as not measured instead of missed.
+Fix: a signal that is still outside its band when the run ends gets the run's length as its settle time, which is a lower bound, and the script prints a note naming the signal. With the fault the startup bench prints 80 us at tt and ss_cold against the 50 us limit.

@@ -83,7 +83,7 @@ The 1 ns figures come from run T. The 20 ns figures are the same benches at the 
 
 Every settle edge checked (settle rising and falling and settle_out falling, for the pulse of each of the startup bench's two runs and of the step bench) lies within 1.5 ns of the RTL's schedule at both step limits; the remaining nanosecond is the logic's own delay from CLK to the switches' half-supply point. A first run of the startup bench alone at 1 ns (`make timing-reference` before the step bench was added to it) gave the same figures.
 
-So the netlist has no race at these corners: at a step limit twenty times finer every settle pulse starts and ends where the RTL puts it, and the CI setting gives the same edges and figures. The earlier skips came from the integration: the startup bench's CLK was then a behavioural source with no breakpoints at its edges, and ngspice's default trtol of 7 let steps straddle the flip-flops' transitions (Design failures, Control logic off the RTL's schedule under integration; Startup bench over the time-out). EN falling during a pulse is not exercised by these benches; the control logic's own self-checking bench is a later item.
+So the netlist has no race at these corners: at a step limit twenty times finer every settle pulse starts and ends where the RTL puts it, and the CI setting gives the same edges and figures. The earlier skips came from the integration: the startup bench's CLK was then a behavioural source with no breakpoints at its edges, and ngspice's default trtol of 7 let steps straddle the flip-flops' transitions (Design failures, Control logic off the RTL's schedule under integration; Startup bench over the time-out). EN falling during a pulse is not exercised by these benches; the control logic's self-checking bench (make logic, and the logic bench in CI) drives it on the RTL and on the gate netlist in Icarus.
 
 ### gmin at the typical corner
 
