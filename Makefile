@@ -4,9 +4,9 @@ JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout crossings timing-reference
+.PHONY: all sim test pytest rtl-check gmid signoff pending clean layout model crossings timing-reference thd-sweep thd-plot
 
-all: build/rudbio_ctrl.spice gmid layout
+all: build/rudbio_ctrl.spice gmid layout model
 
 build/rudbio_ctrl.spice: rtl/rudbio_ctrl.sv rtl/synth_spice.py
 	@mkdir -p build
@@ -16,6 +16,12 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py cells/core.spice cells/bias_ref.spice cells/ota.spice cells/cap_array.spice
 	$(PYTHON) layout/core.py --out $@ --work build/layout
+
+model: build/model/ota.osdi
+
+build/model/ota.osdi: model/ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) python/gmid.py --out build/gmid --jobs 2
@@ -31,7 +37,7 @@ sim: build/rudbio_ctrl.spice build/gds/core.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/rudbio_ctrl.spice build/gds/core.gds
+signoff: build/rudbio_ctrl.spice build/gds/core.gds build/model/ota.osdi
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -52,3 +58,13 @@ crossings: build/rudbio_ctrl.spice build/gds/core.gds
 timing-reference: build/rudbio_ctrl.spice build/gds/core.gds
 	signoff sim runs/timing_reference.toml startup step --samples 0 -j $(JOBS) --out build/timing_reference \
 	  --corner ref_tt,ref_ss_cold,ref_ff_hot,ref_sf_27c_1v8,ref_ff_0c_1v98
+
+# THD against output amplitude on the OTA model fitted at each locked corner, with the transistors
+# at 0.4 and 1.2 Vpp beside it, outside CI. thd-plot draws doc/plots/thd_amplitude.png from the
+# table, and needs matplotlib.
+thd-sweep: build/rudbio_ctrl.spice build/gds/core.gds build/model/ota.osdi
+	signoff sim runs/thd_sweep.toml thd_sweep --samples 0 -j $(JOBS) --out build/thd_sweep --corner tt,ss_cold,ff_hot
+	$(PYTHON) model/thd_sweep.py merge build/thd_sweep/spec/thd_sweep/*/thd_sweep.csv --out build/thd_sweep.csv
+
+thd-plot:
+	$(PYTHON) model/thd_sweep.py plot build/thd_sweep.csv --out doc/plots/thd_amplitude.png
