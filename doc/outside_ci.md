@@ -110,6 +110,10 @@ The 1e-15 S column is run G at 1e-15 S for the small-signal benches; for settle,
 
 Every row that is met moves by less than a tenth of its margin except the output offset, which moves 0.96 mV against 0.92 mV, and not in step with gmin: 1e-12 S puts it back within 0.1 mV of the 1e-15 S figure. ngspice places these floating nodes only to a millivolt or so (the operating-point check's note has two converged points 3 mV apart at tt), and the offset is read from one such point. CMRR, which is missed, moves by 0.5 dB. The high-pass corner follows gmin, so it is not the pseudo-resistors' wherever a bench used more than 1e-15 S, and no document quotes it as theirs. The open item op-gmin stays listed with this evidence.
 
+### THD against amplitude on the model
+
+`make thd-sweep` fits the OTA model at each locked corner and runs the THD deck on it from 0.1 to 1.2 Vpp, with the transistors at 0.4 and 1.2 Vpp. Its table, the spot checks against the transistors and the plot are in the OTA model note (Sweep).
+
 ## Earlier runs on the schematic
 
 The runs below were made on the files of commit 2a7c55d, on the schematics with their estimated wire loads and before the drawn core, with two cores each and logs in a scratch folder. They have not been repeated on the extracted core. Run PL was `signoff sim signoff/rudbioamp.toml loop --corner tt,ss_cold,ff_hot --samples 0 --at cload=1p,4p -j 2`, run F `signoff run runs/fixed_rc.toml -j 2`, run PA `signoff sim signoff/rudbioamp.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and run G0 `signoff run runs/gmin.toml -j 2` with the runs/gmin.toml of that commit, the project's configuration with gmin at 1e-16 S (now `-D gmin=1e-16` on the project's own configuration).
