@@ -67,7 +67,7 @@ Runs outside CI, on the same extracted core, are in doc/outside_ci.md: the nine 
 
 ## Set-up
 
-The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and gdstk, and `signoff`, the sign-off command that judges the benches against the specification's limits (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and gdstk (and matplotlib for the plots made outside CI), and `signoff`, the sign-off command that judges the benches against the specification's limits (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -75,8 +75,10 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make layout` | draws the core with layout/core.py (gdstk and the kit's device generators in Magic) into build/gds/core.gds |
 | `make logic` | the control logic's testbench and reset test in Icarus, on the RTL and on its Yosys netlist of sky130_fd_sc_hd cells (tb/run_logic.sh, the logic bench of signoff/rudbioamp.toml) |
 | `make test` | builds everything (logic netlist, gm/ID tables, the core's GDS), runs the logic bench and the Python tests, then `signoff run` on each configuration in signoff/: signoff/core.toml (the drawn core: DRC, LVS, extraction and its loop row) and signoff/rudbioamp.toml (the whole amplifier with the extracted core) |
+| `make model` | compiles model/ota.va, the OTA's Verilog-A model, with OpenVAF into build/model/ota.osdi (part of `make all`) |
 | `make flow` | the control logic through the stock OpenROAD flow for sky130hd (flow/run.sh, the flow bench of signoff/rudbioamp.toml), into build/flow |
 | `make plots` | the datasheet's noise, loop and step plots from the extracted core and the layout picture, outside CI (needs matplotlib) |
+| `make thd-sweep`, `make thd-plot` | THD against output amplitude on the model fitted at each locked corner, with the transistors at 0.4 and 1.2 Vpp beside it (runs/thd_sweep.toml, outside CI), and its plot (needs matplotlib) |
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
@@ -91,9 +93,10 @@ CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks
 | flow/ | the stock OpenROAD flow's configuration for rudbio_ctrl on sky130hd, its SDC (20 MHz, 5% derate), and run.sh, which runs the flow and prints the slacks and routing violations |
 | rtl/ | rudbio_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist of sky130_fd_sc_hd cells, each cell as Magic extracts it from the kit's layout, and to a Verilog netlist of the same cells |
 | tb/ | the control logic's self-checking testbench, its cycle model, the reset test and the script that runs them |
-| benches/ | ngspice decks, one a bench, named as in signoff/rudbioamp.toml |
-| python/ | measurement code that the benches call (sine fit, THD, noise integration and its groups from device nets, settling and start-up times), the gm/ID table script, and plots.py, which draws the datasheet's noise, loop and step plots |
+| model/ | ota.va, the OTA's Verilog-A model, the core with the model in place of the OTA, and the THD sweep's table and plot script (doc/model.md has the equations and the fit) |
+| benches/ | ngspice decks, one a bench, named as in signoff/rudbioamp.toml, with the OTA's block benches of the model fit |
+| python/ | measurement code that the benches call (sine fit, THD, noise integration and its groups from device nets, settling and start-up times), the model bench and its fits, the gm/ID table script, and plots.py, which draws the datasheet's noise, loop and step plots |
 | tests/ | pytest for python/, with the cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (the whole amplifier and the drawn core), the locked limits and the open items |
 | runs/ | configurations run outside CI (corner crossings, timing reference, fixed R_C) |
-| doc/ | datasheet, design review, design failure notes, runs outside CI, and plots/ (the datasheet's curves and the layout picture) |
+| doc/ | datasheet, OTA model, design review, design failure notes, runs outside CI, and plots/ (the datasheet's curves and the layout picture) |

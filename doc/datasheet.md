@@ -49,7 +49,21 @@ ELECTRICAL_TABLE
 
 ## Curves
 
-THD_CURVE
+![THD against output amplitude](plots/thd_amplitude.png)
+
+THD at 1 kHz into 4 pF against the output amplitude, from the OTA's Verilog-A model fitted at each corner (lines), with the extracted core's transistors at 0.4 and 1.2 Vpp (circles). It comes from `make thd-sweep JOBS=3` and `make thd-plot` on commit 888a052 (`signoff sim runs/thd_sweep.toml thd_sweep --samples 0 -j 3 --out build/thd_sweep --corner tt,ss_cold,ff_hot`), whose circuits are the ones of the CI run named above. The figures are model figures except the spot checks.
+
+| Output (Vpp) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| 0.1 | -106.8 | -106.9 | -112.8 |
+| 0.2 | -100.8 | -100.9 | -106.8 |
+| 0.4 | -94.7 | -94.8 | -100.7 |
+| 0.6 | -91.1 | -91.3 | -96.8 |
+| 0.8 | -88.5 | -88.8 | -93.7 |
+| 1.0 | -86.2 | -87.0 | -90.3 |
+| 1.2 | -83.1 | -82.3 | -85.2 |
+
+The model against the transistors at the same amplitude (model minus transistors) is -0.11 dB at tt, -1.22 dB at ss_cold and +0.37 dB at ff_hot at 0.4 Vpp, and -0.39, -0.73 and -0.78 dB at 1.2 Vpp. The model's equations and its fit are in the notes on the OTA model.
 
 ![Input-referred noise density](plots/noise_density.png)
 

@@ -109,3 +109,23 @@ Fix: CLK is a pulse source at VDD from 10.5 us, after the ramp and while RST_N s
 ## A dead reference stopped the start-up figure
 With the start-up device's gate moved from kick to en_b (the planted fault startup_leg_cut), the beta multiplier stayed at zero current at tt and ss_cold, and python/startup.py stopped with "idd still ... at the end of the run". The bench then printed no settle time, so the startup row read as not measured instead of missed.
 Fix: a signal that is still outside its band when the run ends gets the run's length as its settle time, which is a lower bound, and the script prints a note naming the signal. With the fault the startup bench prints 80 us at tt and ss_cold against the 50 us limit.
+
+## Model operating point with the output near a rail
+The first model held the output level on its integrating node, near 0 V at the start, and ngspice's 1 uV node tolerance stopped the amplifier's operating point from converging with gmin at 1 fS. Starting the node at an output limit gave singular matrices, and an error term placed inside the tanh made that worse.
+Fix: the node holds the distance from vref, scaled down a thousandfold, and starts at vref. The gain stages' error is drawn from the node as a current, and the node is pulled back past the limits with g_m (x - level).
+
+## Model THD off by several dB
+A fit of the DC transfer curve alone missed the transistors' second harmonic by up to 4.3 dB: the common-mode curvature at ff_hot, the second stage's load current at ss_cold and the input capacitance (about 1 dB) were missing. The input capacitance, first measured with one input driven and the output held, read 3 pF through the Miller effect and unbalanced the closed-loop gain by 3.6%.
+Fix: a fitted term for each of the three, with the input capacitance measured with both inputs driven together.
+
+## THD transient on an unchecked point
+With the tail fault planted, the model bench's THD transient at ss_cold fell back to ngspice's transient operating point and left OUT 0.2 V high. The deck checks only the point of its first op, and the transient solves its own.
+Fix: the model bench checks that OUT's mean over the record is within 20 mV of VCM and otherwise runs again from a gmin ten times larger. The thd bench has the same exposure, and no case of it has been seen there.
+
+## A gmin set too late in the model decks
+The control variable gmin takes the first .option line, so a later .option gmin did not change where the operating-point check started.
+Fix: the decks set gmin with `option gmin=` inside .control.
+
+## Slow DC sweeps of the extracted core
+Each point of a DC sweep of the extracted core needed gmin stepping (about 34 ms a point), which made the model bench too slow for CI.
+Fix: the servo sweep steps ota_out by 10 mV, and the common-mode error is read from three single points instead of a sweep.
