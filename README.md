@@ -18,38 +18,40 @@ Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes
 
 ## Results
 
-Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 76d6141. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table; the pseudo-resistors and switches are simulated from their SPICE with junction areas, and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF OPEN: every row that failed is on the list of open items in signoff/pending, with its reason. A row that reads "no bench yet" has no bench or flow yet; cmrr and the two settle-baseline rows are the project's own rows and are missed.
+Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 0c822ad. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table; the pseudo-resistors and switches are simulated from their SPICE with junction areas, and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF OPEN: every row that failed is on the list of open items in signoff/pending, with its reason. cmrr and the two settle-baseline rows are the project's own rows and are missed. The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core. The four planted faults were each caught: the pair's n-well on VDD by LVS in signoff/core.toml, and the dropped inject and hold interlock, the cut start-up leg and the tail length typed as its unit count by the logic bench, the startup row and the OTA gain-bandwidth row in signoff/rudbioamp.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |
 |---|---|---|---|---|---|---|---|---|
-| whole circuit in a transient at 1 kHz, typical corner | at least 25.7, at most 26.3 | 26.0006 | dB | tt | 26.0006 | 26.0006 | met, extracted core | CI, 76d6141 |
-| whole circuit in a transient at 1 kHz | at least 25.7, at most 26.3 | 26.0163 | dB | ff_hot | 25.997 | 26.016 | met, extracted core | CI, 76d6141 |
-| closed-loop gain at 1 kHz | at least 25.7, at most 26.3 | 26.00793 | dB | ff_hot | 25.998 | 26.008 | met, extracted core | CI, 76d6141 |
-| closed-loop gain at 1 kHz, every mismatch sample | at least 25.7, at most 26.3 | 26.01194 | dB | ff_hot sample 11 | 25.995 | 26.012 | met, extracted core | CI, 76d6141 |
-| THD at 0.8 Vpp output, 1 kHz, 4 pF load | at most -60 | -87.9112 | dB | ss_cold cload=4p vout_pp=0.8 | -93.088 | -87.911 | met, extracted core | CI, 76d6141 |
-| input-referred noise, 1 Hz to 5 kHz, by .noise | at most 8 | 7.01749 | uVrms | ss_cold | 6.5952 | 7.0175 | met, extracted core | CI, 76d6141 |
-| loop phase margin on the closed loop, 1 pF and 4 pF loads | at least 60 | 72.3935 | deg | ff_hot cload=4p | 72.394 | 82.242 | met, extracted core | CI, 76d6141 |
-| test-mode 100 mV step settled to 0.1% | at most 20 | 12.1124 | us | ss_cold | 5.4678 | 12.112 | met, extracted core | CI, 76d6141 |
-| bias within 5% of final after a 10 us supply ramp | at most 50 | 15 | us | ss_cold | 14.4 | 15 | met, extracted core | CI, 76d6141 |
-| supply current | at most 45 | 7.44249 | uA | tt | 7.44249 | 7.44249 | met, extracted core | CI, 76d6141 |
-| model THD at 0.8 Vpp against the transistors, same corner | at most 3 |  | dB |  |  |  | not measured, no bench yet | none yet |
-| self-checking bench of the control logic | at most 0 |  |  |  |  |  | not measured, no bench yet | none yet |
-| outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured, no bench yet | none yet |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured, no bench yet | none yet |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured, no bench yet | none yet |
-| violations after detailed routing | at most 0 |  |  |  |  |  | not measured, no bench yet | none yet |
-| common-mode rejection at 50 Hz, electrodes through equal 1 kohm | at least 80 | 54.4274 | dB | ff_hot | 54.427 | 80.882 | missed, extracted core | CI, 76d6141 |
-| common-mode rejection at 50 Hz, every mismatch sample | at least 70 | 74.1301 | dB | tt sample 7 | 74.13 | 83.087 | met, extracted core | CI, 76d6141 |
-| OUT's largest excursion from VCM in the 10 us after the output hold opens, inputs quiet | at most 20 | 8.74606 | mV | ff_hot live=0 | 2.352 | 8.7461 | met, extracted core | CI, 76d6141 |
-| difference between the test step's rising and falling edges, 20 us after each | at most 0.2 | 0.0038 | mV | ss_cold | 0.0009 | 0.0038 | met, extracted core | CI, 76d6141 |
-| pseudo-resistor stack at +-10 mV, lowest polarity | at least 1000 | 1895.33 | Gohm | ff_hot | 1895.3 | 3.4161e+06 | met, extracted core | CI, 76d6141 |
-| OTA output current into the OUT hold during settle | at most 1 | 0.0972943 | uA | ff_hot | 0.034721 | 0.097294 | met, extracted core | CI, 76d6141 |
-| OUT against VCM after the settle phase, inputs quiet and with a live input at release | at most 10 | 408.364 | mV | ff_hot live=1 | 0.23931 | 408.36 | missed, extracted core | CI, 76d6141 |
-| OUT against VCM after the settle phase, inputs quiet, every mismatch sample | at most 10 | 22.9921 | mV | tt sample 1 | 1.1932 | 22.992 | missed, extracted core | CI, 76d6141 |
-| untrimmed output offset at DC, mean over the mismatch samples | at least -10, at most 10 | -1.461126 | mV | tt (mean of 20 samples) | -1.4611 | 0.537 | met, extracted core | CI, 76d6141 |
-| untrimmed output offset at DC, standard deviation over the mismatch samples | at most 5 | 4.703968 | mV | ss_cold (sigma of 20 samples) | 0.7627 | 4.704 | met, extracted core | CI, 76d6141 |
-| input-referred noise for 68 dB dynamic range at 0.8 Vpp | at most 5.5 | 7.01749 | uVrms | ss_cold | 6.5952 | 7.0175 | missed (stretch), extracted core | CI, 76d6141 |
-| THD at 0.4 Vpp output, 1 kHz, 4 pF load | at most -70 | -93.6058 | dB | ss_cold cload=4p vout_pp=0.4 | -101.07 | -93.606 | met (stretch), extracted core | CI, 76d6141 |
+| whole circuit in a transient at 1 kHz, typical corner | at least 25.7, at most 26.3 | 26.001 | dB | tt | 26.001 | 26.001 | met, extracted core | CI, 0c822ad |
+| whole circuit in a transient at 1 kHz | at least 25.7, at most 26.3 | 26.016 | dB | ff_hot | 25.997 | 26.016 | met, extracted core | CI, 0c822ad |
+| closed-loop gain at 1 kHz | at least 25.7, at most 26.3 | 26.008 | dB | ff_hot | 25.998 | 26.008 | met, extracted core | CI, 0c822ad |
+| closed-loop gain at 1 kHz, every mismatch sample | at least 25.7, at most 26.3 | 26.012 | dB | ff_hot sample 11 | 25.995 | 26.012 | met, extracted core | CI, 0c822ad |
+| THD at 0.8 Vpp output, 1 kHz, 4 pF load | at most -60 | -87.911 | dB | ss_cold cload=4p vout_pp=0.8 | -93.088 | -87.911 | met, extracted core | CI, 0c822ad |
+| input-referred noise, 1 Hz to 5 kHz, by .noise | at most 8 | 7.0175 | uVrms | ss_cold | 6.5952 | 7.0175 | met, extracted core | CI, 0c822ad |
+| loop phase margin on the closed loop, 1 pF and 4 pF loads | at least 60 | 72.394 | deg | ff_hot cload=4p | 72.394 | 82.242 | met, extracted core | CI, 0c822ad |
+| test-mode 100 mV step settled to 0.1% | at most 20 | 12.112 | us | ss_cold | 5.4678 | 12.112 | met, extracted core | CI, 0c822ad |
+| bias within 5% of final after a 10 us supply ramp | at most 50 | 15 | us | ss_cold | 14.4 | 15 | met, extracted core | CI, 0c822ad |
+| supply current | at most 45 | 7.4425 | uA | tt | 7.4425 | 7.4425 | met, extracted core | CI, 0c822ad |
+| model THD at 0.8 Vpp against the transistors, same corner | at most 3 | 0.9101 | dB | ss_cold | 0.33992 | 0.9101 | met, model and extracted core | CI, 0c822ad |
+| self-checking bench of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus | CI, 0c822ad |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus | CI, 0c822ad |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 4.382 | ns | tt | 4.382 | 4.382 | met, OpenROAD flow | CI, 0c822ad |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met, OpenROAD flow | CI, 0c822ad |
+| violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met, OpenROAD flow | CI, 0c822ad |
+| input-referred noise for 68 dB dynamic range at 0.8 Vpp | at most 5.5 | 7.0175 | uVrms | ss_cold | 6.5952 | 7.0175 | missed (stretch), extracted core | CI, 0c822ad |
+| THD at 0.4 Vpp output, 1 kHz, 4 pF load | at most -70 | -93.606 | dB | ss_cold cload=4p vout_pp=0.4 | -101.07 | -93.606 | met (stretch), extracted core | CI, 0c822ad |
+| OTA gain-bandwidth product fitted through the core's ports, 4 pF load | at least 1.95 | 2.0438 | MHz | ss_cold | 2.0438 | 3.6969 | met, fit on the extracted core | CI, 0c822ad |
+| OTA rising slew rate fitted through the core's ports, 4 pF load | at least 0.035 | 0.070296 | V/us | ss_cold | 0.070296 | 0.13494 | met, fit on the extracted core | CI, 0c822ad |
+| common-mode rejection at 50 Hz, electrodes through equal 1 kohm | at least 80 | 54.427 | dB | ff_hot | 54.427 | 80.882 | missed, extracted core | CI, 0c822ad |
+| common-mode rejection at 50 Hz, every mismatch sample | at least 70 | 74.13 | dB | tt sample 7 | 74.13 | 83.087 | met, extracted core | CI, 0c822ad |
+| OUT's largest excursion from VCM in the 10 us after the output hold opens, inputs quiet | at most 20 | 8.7461 | mV | ff_hot live=0 | 2.352 | 8.7461 | met, extracted core | CI, 0c822ad |
+| difference between the test step's rising and falling edges, 20 us after each | at most 0.2 | 0.0038 | mV | ss_cold | 0.0009 | 0.0038 | met, extracted core | CI, 0c822ad |
+| pseudo-resistor stack at +-10 mV, lowest polarity | at least 1000 | 1895.3 | Gohm | ff_hot | 1895.3 | 3.4161e+06 | met, SPICE | CI, 0c822ad |
+| OTA output current into the OUT hold during settle | at most 1 | 0.097294 | uA | ff_hot | 0.034721 | 0.097294 | met, fit on the extracted core | CI, 0c822ad |
+| OUT against VCM after the settle phase, inputs quiet and with a live input at release | at most 10 | 408.36 | mV | ff_hot live=1 | 0.23931 | 408.36 | missed, extracted core | CI, 0c822ad |
+| OUT against VCM after the settle phase, inputs quiet, every mismatch sample | at most 10 | 22.992 | mV | tt sample 1 | 1.1932 | 22.992 | missed, extracted core | CI, 0c822ad |
+| untrimmed output offset at DC, mean over the mismatch samples | at least -10, at most 10 | -1.4611 | mV | tt, mean of 20 samples | -1.4611 | 0.537 | met, extracted core | CI, 0c822ad |
+| untrimmed output offset at DC, standard deviation over the mismatch samples | at most 5 | 4.704 | mV | ss_cold, sigma of 20 samples | 0.7627 | 4.704 | met, extracted core | CI, 0c822ad |
 
 The untrimmed output offset (OUT against VCM at DC, from the ac bench's operating point) over the 20 mismatch samples, per corner, from the same run:
 
@@ -58,6 +60,8 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 | tt | -1.46 | 2.19 | -6.58 | 2.24 | -0.84 |
 | ss_cold | 0.54 | 4.70 | -6.66 | 10.76 | -1.71 |
 | ff_hot | -0.27 | 0.76 | -1.73 | 0.99 | -0.55 |
+
+doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 
 At ss_cold the points are solved with gmin at 1e-13 S, where gmin sets part of the summing nodes' DC level (open item op-gmin), so its spread is partly ngspice's.
 
@@ -74,7 +78,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make sim` | builds the control logic's netlist and runs the whole amplifier's function bench at tt, printing its figures |
 | `make layout` | draws the core with layout/core.py (gdstk and the kit's device generators in Magic) into build/gds/core.gds |
 | `make logic` | the control logic's testbench and reset test in Icarus, on the RTL and on its Yosys netlist of sky130_fd_sc_hd cells (tb/run_logic.sh, the logic bench of signoff/rudbioamp.toml) |
-| `make test` | builds everything (logic netlist, gm/ID tables, the core's GDS), runs the logic bench and the Python tests, then `signoff run` on each configuration in signoff/: signoff/core.toml (the drawn core: DRC, LVS, extraction and its loop row) and signoff/rudbioamp.toml (the whole amplifier with the extracted core) |
+| `make test` | builds everything (logic netlist, gm/ID tables, the core's GDS), runs the logic bench and the Python tests, then `signoff run` on each configuration in signoff/: signoff/core.toml (the drawn core: DRC, LVS, extraction, its loop row and the layout fault) and signoff/rudbioamp.toml (the whole amplifier with the extracted core, the model bench, the logic's benches and flow, and three planted faults) |
 | `make model` | compiles model/ota.va, the OTA's Verilog-A model, with OpenVAF into build/model/ota.osdi (part of `make all`) |
 | `make flow` | the control logic through the stock OpenROAD flow for sky130hd (flow/run.sh, the flow bench of signoff/rudbioamp.toml), into build/flow |
 | `make plots` | the datasheet's noise, loop and step plots from the extracted core and the layout picture, outside CI (needs matplotlib) |
@@ -82,7 +86,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 714 s (11.9 minutes), both configurations included, as .ci/run measured and printed it for commit 76d6141. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 1125 s (18.8 minutes), both configurations and the planted faults included, as .ci/run measured and printed it for commit 0c822ad. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
 
 ## Layout of the tree
 

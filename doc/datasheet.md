@@ -41,17 +41,74 @@ inject and hold are never on in the same cycle. Entering test mode, hold opens w
 - The control logic closes timing at 20 MHz at the slow and fast corners with a 5% derate, which covers a faster clock elsewhere on the chip, but the settle timing is specified at 1 MHz only.
 - Power-up must release RST_N only after VDD and VCM are final, with CLK running. The settle pulse after reset release then covers the bias start-up at every corner.
 
-Note that settle stores whatever the electrodes carry when it opens, and the OTA's offset with a gain of 26. With a live input or a large offset, OUT's baseline is off until the pseudo-resistors recover it, which takes seconds to minutes. This is an open item (rows settle_baseline and settle_baseline_mismatch below).
+Note that settle stores whatever the electrodes carry when it opens, and the OTA's offset with a gain of 26. With a live input or a large offset, OUT's baseline is off until the pseudo-resistors recover it, which takes seconds to minutes. This is an open item (the baseline rows of the table below).
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+The figures come from three kinds of run, named in the last column:
+
+- CI: `.ci/run` on a fresh clone of commit 0c822ad with an empty HOME (`signoff run` on signoff/rudbioamp.toml and signoff/core.toml, 1125 s on 8 cores).
+- D1: `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` on commit f5f9531, whose circuits are those of 0c822ad. Supply rejection has no row, so CI does not run its bench.
+- D2: the step bench with 10 mismatch samples a corner, named under the tester procedure.
+
+"Extracted" means the drawn core (bias reference, OTA with R_C and Cc, capacitor array) from its extraction with wiring capacitance, inside the whole amplifier, where the pseudo-resistors and switches are simulated from their SPICE with junction areas and the control logic as the kit's cells. signoff's own wording for these rows is "on the schematic", because those blocks are not drawn. "Model" is the OTA's Verilog-A model fitted at the same corner. Rows marked as the project's own are limits that we set ourselves (from the architecture's budgets or the tester's needs), the rest are the specification's. All figures are without mismatch unless a range over the 20 fixed-seed samples is given.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain | 1 kHz, .ac | 26.000 dB | 25.998 dB | 26.008 dB | 25.7 to 26.3 dB | extracted | CI |
+| Closed-loop gain, mismatch | 1 kHz, 20 samples | 25.997 to 26.004 dB | 25.995 to 26.002 dB | 26.005 to 26.012 dB | 25.7 to 26.3 dB | extracted | CI |
+| Gain in a transient | 1 kHz, CLK running, sine fit | 26.001 dB | 25.998 dB | 26.016 dB | 25.7 to 26.3 dB | extracted | CI |
+| THD | 0.8 Vpp at OUT, 1 kHz, 4 pF | -88.1 dB | -87.9 dB | -93.1 dB | -60 dB or less | extracted | CI |
+| THD (stretch) | 0.4 Vpp, 1 kHz, 4 pF | -94.6 dB | -93.6 dB | -101.1 dB | -70 dB or less | extracted | CI |
+| Input-referred noise | 1 Hz to 5 kHz, .noise | 6.73 uVrms | 7.02 uVrms | 6.60 uVrms | 8 uVrms or less | extracted | CI |
+| Input-referred noise (stretch) | same | 6.73 uVrms | 7.02 uVrms | 6.60 uVrms | 5.5 uVrms or less, missed | extracted | CI |
+| Loop phase margin | closed loop, 1 pF | 81.4 deg | 82.2 deg | 80.3 deg | 60 deg or more | extracted | CI |
+| Loop phase margin | closed loop, 4 pF | 74.4 deg | 76.1 deg | 72.4 deg | 60 deg or more | extracted | CI |
+| Loop crossover | 1 pF / 4 pF | 117.9 / 111.8 kHz | 88.0 / 84.0 kHz | 157.9 / 148.1 kHz | none | extracted | CI |
+| Test step settling | 100 mV on TSTEP, to 0.1%, worse edge | 7.68 us | 12.11 us | 5.47 us | 20 us or less | extracted | CI |
+| Start-up | bias within 5% of final after a 10 us supply ramp | 14.6 us | 15.0 us | 14.4 us | 50 us or less | extracted | CI |
+| Supply current | CLK at 1 MHz, 1 kHz signal | 7.44 uA | 5.74 uA | 10.14 uA | 45 uA or less at tt | extracted | CI |
+| High-pass corner | -3 dB below mid-band | 0.80 mHz | 1.75 mHz (gmin sets it) | 91.9 mHz | none | extracted | CI |
+| Low-pass corner | -3 dB above mid-band, 4 pF | 157.0 kHz | 113.4 kHz | 216.5 kHz | none | extracted | CI |
+| Supply rejection | VDD to OUT against the gain, 50 Hz | 109.4 dB | 87.9 dB | 91.1 dB | none | extracted | D1 |
+| Supply rejection | same, 1 kHz | 104.4 dB | 87.7 dB | 91.0 dB | none | extracted | D1 |
+| Common-mode rejection (project's own) | 50 Hz, electrodes through equal 1 kohm | 79.2 dB | 80.9 dB | 54.4 dB | 80 dB or more, missed at tt and ff_hot | extracted | CI |
+| Common-mode rejection, mismatch (project's own) | same, 20 samples | 74.1 to 83.1 dB | | | 70 dB or more at tt | extracted | CI |
+| Untrimmed output offset, mean (project's own) | OUT against VCM at DC, 20 samples | -1.46 mV | 0.54 mV | -0.27 mV | -10 to 10 mV | extracted | CI |
+| Untrimmed output offset, standard deviation (project's own) | same | 2.19 mV | 4.70 mV | 0.76 mV | 5 mV or less | extracted | CI |
+| Untrimmed output offset, no mismatch | same | -0.84 mV | -1.71 mV | -0.55 mV | none | extracted | CI |
+| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | 3.23 mV | 2.35 mV | 8.75 mV | 20 mV or less | extracted | CI |
+| OTA current into the OUT hold (project's own) | during settle | 0.051 uA | 0.035 uA | 0.097 uA | 1 uA or less | extracted | CI |
+| Baseline after settle (project's own) | OUT against VCM, inputs quiet | 1.82 mV | 0.24 mV | 8.53 mV | 10 mV or less | extracted | CI |
+| Baseline after settle (project's own) | +20 mV on the electrodes when settle opens | 400.9 mV | 399.2 mV | 408.4 mV | 10 mV or less, missed | extracted | CI |
+| Baseline after settle, mismatch (project's own) | inputs quiet, 20 samples | 1.19 to 22.99 mV | | | 10 mV or less, missed | extracted | CI |
+| Test step edges (project's own) | rising against falling edge, 20 us after each | 0.0009 mV | 0.0038 mV | 0.0033 mV | 0.2 mV or less | extracted | CI |
+| Pseudo-resistor (project's own) | stack at ±10 mV, lower polarity | 190,000 Gohm | 3,416,000 Gohm | 1,895 Gohm | 1,000 Gohm or more | SPICE | CI |
+| THD, model | 0.8 Vpp, 1 kHz, 4 pF | -88.5 dB | -88.8 dB | -93.7 dB | none | model | CI |
+| THD, model against transistors | difference from the THD row | 0.34 dB | 0.91 dB | 0.61 dB | 3 dB or less | model and extracted | CI |
+| OTA gain-bandwidth product (project's own) | fitted through the core's ports, 4 pF | 2.75 MHz | 2.04 MHz | 3.70 MHz | 1.95 MHz or more | extracted, fit | CI |
+| OTA slew rate, rising (project's own) | same | 0.095 V/us | 0.070 V/us | 0.135 V/us | 0.035 V/us or more | extracted, fit | CI |
+| OTA slew rate, falling | same | 2.27 V/us | 1.58 V/us | 3.33 V/us | none | extracted, fit | CI |
+| OTA DC gain | fitted at 0.8 V output | 11,380 | 10,536 | 11,662 | none | extracted, fit | CI |
+
+At ss_cold every operating point is solved with gmin at 1e-13 S, and gmin, not the pseudo-resistors, then sets the high-pass corner. The true corner is lower there.
+
+The control logic is judged apart from the corners of the amplifier:
+
+| Parameter | Conditions | Figure | Limit | Source | Run |
+|---|---|---|---|---|---|
+| Self-checking bench | RTL and gate netlist against a cycle model, 622 directed and seeded random sequences, 73,034 cycles compared | 0 failures | 0 | Icarus | CI |
+| Reset test | 606 resets from reachable states, RTL and gate netlist | 0 unknown outputs | 0 | Icarus | CI |
+| Setup slack | 20 MHz, 5% derate, slow / fast corner | 4.382 / 4.808 ns | 0 ns or more | OpenROAD flow, routed | CI |
+| Hold slack | same | 0.824 / 0.098 ns | 0 ns or more | OpenROAD flow, routed | CI |
+| Routing violations | after detailed routing and fill | 0 | 0 | OpenROAD flow | CI |
+| Size | sky130_fd_sc_hd | 76 cells, 18 flip-flops, 60 x 60 um die | none | OpenROAD flow | CI |
 
 ## Curves
 
 ![THD against output amplitude](plots/thd_amplitude.png)
 
-THD at 1 kHz into 4 pF against the output amplitude, from the OTA's Verilog-A model fitted at each corner (lines), with the extracted core's transistors at 0.4 and 1.2 Vpp (circles). It comes from `make thd-sweep JOBS=3` and `make thd-plot` on commit 888a052 (`signoff sim runs/thd_sweep.toml thd_sweep --samples 0 -j 3 --out build/thd_sweep --corner tt,ss_cold,ff_hot`), whose circuits are the ones of the CI run named above. The figures are model figures except the spot checks.
+THD at 1 kHz into 4 pF against the output amplitude, from the OTA's Verilog-A model fitted at each corner (lines), with the extracted core's transistors at 0.4 and 1.2 Vpp (circles). It comes from `make thd-sweep JOBS=3` and `make thd-plot` on commit 888a052 (`signoff sim runs/thd_sweep.toml thd_sweep --samples 0 -j 3 --out build/thd_sweep --corner tt,ss_cold,ff_hot`), whose circuits are the ones of run CI. The figures are model figures except the spot checks.
 
 | Output (Vpp) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
@@ -77,7 +134,7 @@ The loop gain at the output on the closed loop, by Tian's double injection betwe
 
 OUT in test mode at the three corners. TSTEP rises by 100 mV at 60 us and falls back at 100 us. The lower panels show the settling of each edge into its 0.1% band.
 
-The three plots above are made by `make plots` (python/plots.py from the noise, loop and step benches, outside CI), run on commit ad62331 with `signoff sim signoff/rudbioamp.toml noise loop step --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots`. The circuits of that commit are the ones of the CI run named above.
+The three plots above are made by `make plots` (python/plots.py from the noise, loop and step benches, outside CI), run on commit ad62331 with `signoff sim signoff/rudbioamp.toml noise loop step --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots`. The circuits of that commit are the ones of run CI.
 
 ## Tester procedure
 
@@ -109,4 +166,4 @@ The step limits add 0.9 mV either side to the simulated window. That covers a si
 
 ![The drawn core](plots/core_layout.png)
 
-The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml in the CI run named above). layout/plot.py draws the picture from the GDS that `make layout` builds. The pseudo-resistors, switches and control logic are not drawn yet. The control logic has been placed and routed on its own by the stock OpenROAD flow (flow/run.sh), in a 60 x 60 um die.
+The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml in run CI, which also passed DRC and LVS with 98 devices and 12 ports). layout/plot.py draws the picture from the GDS that `make layout` builds. The pseudo-resistors, switches and control logic are not drawn yet. The control logic has been placed and routed on its own by the stock OpenROAD flow (flow/run.sh), in a 60 x 60 um die.

@@ -114,6 +114,19 @@ Every row that is met moves by less than a tenth of its margin except the output
 
 `make thd-sweep` fits the OTA model at each locked corner and runs the THD deck on it from 0.1 to 1.2 Vpp, with the transistors at 0.4 and 1.2 Vpp. Its table, the spot checks against the transistors and the plot are in the OTA model note (Sweep).
 
+### Runs for the datasheet
+
+The datasheet names these runs beside the CI run. Each ran alone in its own folder under build/.
+
+| Run | Commit | Command | What it gave |
+|---|---|---|---|
+| D1 | f5f9531 | `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` | band corners and supply rejection at the three corners; the psrr bench has no row, so CI leaves it out |
+| D2 | f5f9531 | `signoff sim signoff/rudbioamp.toml step --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out build/step_window` | the test step's window over the corners and 10 mismatch samples each, for the tester's limits |
+| P | ad62331 | `make plots JOBS=2` | the noise, loop and step plots and the layout picture; every figure on them equals the CI run's |
+| S | 888a052 | `make thd-sweep JOBS=3` and `make thd-plot` | THD against amplitude on the model, and the spot checks against the transistors |
+
+Every circuit netlist and the layout script are the same in these commits as in 0c822ad, the commit of the CI run. Of the benches they ran, the loop bench gained only the write of its curve (ad62331) and the start-up script only its handling of a signal still off at the end of the run. In D2 the rising step lies between -199.58 and -199.42 mV, OUT's baseline in test mode between 785 and 824 mV, and the slowest settling to 0.1% is 12.62 us (ss_cold, one mismatch sample).
+
 ## Earlier runs on the schematic
 
 The runs below were made on the files of commit 2a7c55d, on the schematics with their estimated wire loads and before the drawn core, with two cores each and logs in a scratch folder. They have not been repeated on the extracted core. Run PL was `signoff sim signoff/rudbioamp.toml loop --corner tt,ss_cold,ff_hot --samples 0 --at cload=1p,4p -j 2`, run F `signoff run runs/fixed_rc.toml -j 2`, run PA `signoff sim signoff/rudbioamp.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and run G0 `signoff run runs/gmin.toml -j 2` with the runs/gmin.toml of that commit, the project's configuration with gmin at 1e-16 S (now `-D gmin=1e-16` on the project's own configuration).
