@@ -5,11 +5,6 @@ module rudbio_ctrl_bench;
 
   import rudbio_ctrl_model_pkg::*;
 
-`ifdef GATES
-  localparam string Netlist = "gate";
-`else
-  localparam string Netlist = "rtl";
-`endif
   localparam int SettleCycles = 24;  // datasheet, Operation
   localparam int RandomSequences = 300;
   localparam int ShownMismatches = 10;

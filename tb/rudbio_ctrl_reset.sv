@@ -3,11 +3,6 @@
 
 module rudbio_ctrl_reset;
 
-`ifdef GATES
-  localparam string Netlist = "gate";
-`else
-  localparam string Netlist = "rtl";
-`endif
   localparam int ResetPoints = 100;  // each power-up start
   localparam int IdleLimit = 60;  // cycles from release to idle
   localparam int ShownUnknowns = 10;

@@ -1,3 +1,10 @@
+// NETLIST UNDER TEST
+`ifdef GATES
+localparam string Netlist = "gate";
+`else
+localparam string Netlist = "rtl";
+`endif
+
 // CLOCK AND PINS
 // RST_N, EN and MODE are asynchronous to CLK. In a zero-delay simulation a change on the
 // sampling edge would race the flops, so every change is placed at least Guard after one rising
