@@ -1,26 +1,28 @@
-rudbioamp common-mode rejection at 50 Hz
+rudbioamp common-mode and supply rejection
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 common=0
+.param vdd=1.8 vcm=0.8 common=0 supply=0
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} ac {supply}
 Vss vss 0 0
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 10k
 
 * ELECTRODES
 * The first run drives the electrodes apart, the second together, both through equal 1 kohm.
-Vinp inp_src 0 dc {vcm} ac {0.5 + 0.5*common}
-Vinn inn_src 0 dc {vcm} ac {-0.5 + 1.5*common}
+* The third drives the supply alone.
+Vinp inp_src 0 dc {vcm} ac {(0.5 + 0.5*common)*(1 - supply)}
+Vinn inn_src 0 dc {vcm} ac {(-0.5 + 1.5*common)*(1 - supply)}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
 * PINS
+* EN sits at VDD in use, so it follows the supply in the third run.
 Vrst rst_src 0 0
 Rrst rst_src rst_n 1k
 Vclk clk_src 0 0
 Rclk clk_src clk 1k
-Ven en_src 0 {vdd}
+Ven en_src 0 dc {vdd} ac {supply}
 Ren en_src en 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
@@ -38,11 +40,13 @@ if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   set point_name = differential
-  set point_sweep = ( dec 20 10 1k )
+  set point_sweep = ( dec 20 10 10k )
   .include point_run.inc
   if $point_good = 1
     meas ac differential_db find vdb(out) at=50
+    meas ac differential_1k_db find vdb(out) at=1k
     set differential_value = "$&differential_db"
+    set differential_1k_value = "$&differential_1k_db"
     alterparam common=1
     reset
     option gmin=$op_gmin_value
@@ -53,6 +57,21 @@ else
       meas ac common_db find vdb(out) at=50
       let cmrr = $differential_value - common_db
       echo "cmrr_db = $&cmrr"
+    end
+    alterparam common=0
+    alterparam supply=1
+    reset
+    option gmin=$op_gmin_value
+    option klu
+    set point_name = supply
+    .include point_run.inc
+    if $point_good = 1
+      meas ac supply_db find vdb(out) at=50
+      meas ac supply_1k_db find vdb(out) at=1k
+      let psrr = $differential_value - supply_db
+      let psrr_1k = $differential_1k_value - supply_1k_db
+      echo "psrr_50hz_db = $&psrr"
+      echo "psrr_1khz_db = $&psrr_1k"
     end
   end
 end

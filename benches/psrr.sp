@@ -1,66 +1,0 @@
-rudbioamp supply rejection at 50 Hz and 1 kHz
-.include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 supply=0
-
-* SUPPLIES
-* The first run drives the electrodes apart, the second the supply, both with a 1 V AC source.
-Vdd vdd 0 dc {vdd} ac {supply}
-Vss vss 0 0
-Vcm vcm_src 0 {vcm}
-Rcm vcm_src vcm 10k
-
-* ELECTRODES
-Vinp inp_src 0 dc {vcm} ac {0.5*(1 - supply)}
-Vinn inn_src 0 dc {vcm} ac {-0.5*(1 - supply)}
-Rinp inp_src inp 1k
-Rinn inn_src inn 1k
-
-* PINS
-* The pins that sit at VDD in use follow it in the supply run.
-Vrst rst_src 0 0
-Rrst rst_src rst_n 1k
-Vclk clk_src 0 0
-Rclk clk_src clk 1k
-Ven en_src 0 dc {vdd} ac {supply}
-Ren en_src en 1k
-Vmode mode_src 0 0
-Rmode mode_src mode 1k
-Vts ts_src 0 {vcm}
-Rts ts_src tstep 1k
-
-* LOAD
-Cload out vss 4p
-
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
-
-.control
-.include op_check.inc
-if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
-else
-  set point_name = differential
-  set point_sweep = ( dec 20 10 10k )
-  .include point_run.inc
-  if $point_good = 1
-    meas ac differential_50_db find vdb(out) at=50
-    meas ac differential_1k_db find vdb(out) at=1k
-    set differential_50 = "$&differential_50_db"
-    set differential_1k = "$&differential_1k_db"
-    alterparam supply=1
-    reset
-    option gmin=$op_gmin_value
-    option klu
-    set point_name = supply
-    .include point_run.inc
-    if $point_good = 1
-      meas ac supply_50_db find vdb(out) at=50
-      meas ac supply_1k_db find vdb(out) at=1k
-      let psrr_50 = $differential_50 - supply_50_db
-      let psrr_1k = $differential_1k - supply_1k_db
-      echo "psrr_50hz_db = $&psrr_50"
-      echo "psrr_1khz_db = $&psrr_1k"
-    end
-  end
-end
-.endc
-.end

@@ -48,7 +48,7 @@ Note that settle stores whatever the electrodes carry when it opens, and the OTA
 The figures come from three kinds of run, named in the last column:
 
 - CI: `.ci/run` on a fresh clone of commit 0c822ad with an empty HOME (`signoff run` on signoff/rudbioamp.toml and signoff/core.toml, 1125 s on 8 cores).
-- D1: `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` on commit f5f9531, whose circuits are those of 0c822ad. Supply rejection has no row, so CI does not run its bench.
+- D1: `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` on commit f5f9531, whose circuits are those of 0c822ad. Supply rejection then had a bench of its own with no row, which CI left out. The cmrr bench now drives the supply in a third run and prints the same figures to the last digit at the three corners (`signoff sim signoff/rudbioamp.toml cmrr --corner tt,ss_cold,ff_hot --samples 0 -j 3`), so CI prints them too.
 - D2: the step bench with 10 mismatch samples a corner, named under the tester procedure.
 
 "Extracted" means the drawn core (bias reference, OTA with R_C and Cc, capacitor array) from its extraction with wiring capacitance, inside the whole amplifier, where the pseudo-resistors and switches are simulated from their SPICE with junction areas and the control logic as the kit's cells. signoff's own wording for these rows is "on the schematic", because those blocks are not drawn. "Model" is the OTA's Verilog-A model fitted at the same corner. Rows marked as the project's own are limits that we set ourselves (from the architecture's budgets or the tester's needs), the rest are the specification's. All figures are without mismatch unless a range over the 20 fixed-seed samples is given.

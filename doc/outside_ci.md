@@ -120,7 +120,7 @@ The datasheet names these runs beside the CI run. Each ran alone in its own fold
 
 | Run | Commit | Command | What it gave |
 |---|---|---|---|
-| D1 | f5f9531 | `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` | band corners and supply rejection at the three corners; the psrr bench has no row, so CI leaves it out |
+| D1 | f5f9531 | `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` | band corners and supply rejection at the three corners; the psrr bench had no row, so CI left it out, and the cmrr bench has since taken its run over with the same figures |
 | D2 | f5f9531 | `signoff sim signoff/rudbioamp.toml step --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out build/step_window` | the test step's window over the corners and 10 mismatch samples each, for the tester's limits |
 | P | ad62331 | `make plots JOBS=2` | the noise, loop and step plots and the layout picture; every figure on them equals the CI run's |
 | S | 888a052 | `make thd-sweep JOBS=3` and `make thd-plot` | THD against amplitude on the model, and the spot checks against the transistors |
