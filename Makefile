@@ -48,7 +48,7 @@ clean:
 
 crossings: build/rudbio_ctrl.spice build/gds/core.gds
 	signoff sim runs/crossings.toml ac loop noise cmrr thd step settle startup --samples 0 -j $(JOBS) --out build/crossings \
-	  --corner ss_rclow_0c_1v62,ff_rchigh_70c_1v62,ff_70c_1v62,ff_0c_1v98,sf_27c_1v8,fs_27c_1v8,fs_70c_1v98,tt_rc_high,tt_rc_low
+	  --corner ss_rclow_0c_1v62,ff_rchigh_70c_1v62,ff_70c_1v62,ff_0c_1v98,sf_27c_1v8,fs_27c_1v8,fs_70c_1v98,tt_rc_high,tt_rc_low,tt_rchigh_70c_1v8
 
 # The startup bench (reset release after the supply ramp, then EN) and the step bench (reset
 # release with MODE at 1) at a 1 ns step limit, outside CI: each prints logic_error_us against the

@@ -31,7 +31,7 @@ Iinject vss out dc 0 ac {select}
 * LOAD
 Cload out vss {cload}
 
-XDUT vdd vss en inp inn vcm ct_b sump sumn ota_out out clamp core
+XDUT vdd vss en inp inn vcm ct_b sump sumn ota_out out clamp vbp core
 
 .control
 * OPERATING POINT

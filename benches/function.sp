@@ -1,6 +1,9 @@
 rudbioamp whole-circuit transient at 1 kHz
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 offset=0.3 amplitude=10m
+.param vdd=1.8 vcm=0.8 hpf=0 offset=0.3 amplitude=10m
+* The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
+.param tmax=20n
+.csparam tmax_s={tmax}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -9,10 +12,10 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 10k
 
 * ELECTRODES
-* The sine starts once the reset-release settle pulse and the release of OUT are over, so Cin
-* stores only the electrode offset. The fit takes the one whole cycle from 60 us, which gives the
-* gain of a cycle 1 ms later to 0.0001 dB.
-Vinp inp_src 0 sin({vcm+offset} {amplitude} 1k 50u)
+* The sine starts once the sequence after reset release is over, so Cin stores only the electrode
+* offset and the fast path across Cf, which sets a wrong gain, is off. The fit takes the one whole
+* cycle from 140 us.
+Vinp inp_src 0 sin({vcm+offset} {amplitude} 1k 130u)
 Vinn inn_src 0 {vcm}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
@@ -26,36 +29,44 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Vhpf hpf_src 0 {hpf*vdd}
+Rhpf hpf_src hpf 1k
+Vsp sp_src 0 0
+Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
 
 * LOAD
 Cload out vss 4p
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 
 .control
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  save inp inn out vdd#branch vdd xdut.xopen.settle xdut.xopen.settle_out
+  save inp inn out vdd#branch vdd xdut.xopen.settle xdut.xopen.settle_out xdut.xopen.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
   * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
   * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
   * truncation-error estimate tight at every edge. The startup bench at a 1 ns step limit is the
   * reference for this setting (Runs outside CI, Timing reference of the control logic), and the
-  * logic check below guards every run. This bench keeps a 2 us step limit for its length;
-  * CLK's pulse source still puts a breakpoint at every edge.
+  * logic check below guards every run. This bench had a 2 us step limit for its length, but
+  * with it the fast phase's 96 counts ended 45 cycles early at tt, and at 200 ns or 50 ns they
+  * ended 8 or 20 cycles late. The clock's edges set most steps anyway, so 20 ns costs only
+  * about a tenth more time.
   option trtol=1
-  tran 100n 1.06m 0 2u
-  * schedule from the RTL: RST_N released at 2 us, pulse from the third rising CLK edge
+  tran 100n 1.14m 0 $&tmax_s
+  * schedule from the RTL: RST_N released at 2 us, sequence from the third rising CLK edge
   set logic_on_us = ( 4.5 )
   set logic_off_us = ( 28.5 )
   set logic_out_off_us = ( 29.5 )
+  set logic_fast_on_us = ( 28.5 )
+  set logic_fast_off_us = ( 124.5 )
   .include logic_check.inc
   if $?logic_off_schedule
-    echo "control logic: the settle pulse is off the RTL's schedule, so no waveform is written"
+    echo "control logic: the sequence is off the RTL's schedule, so no waveform is written"
   else
     set wr_singlescale
     set wr_vecnames

@@ -1,6 +1,6 @@
 rudbioamp loop gain at the output, Tian double injection
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 cload=4p select=0
+.param vdd=1.8 vcm=0.8 hpf=0 cload=4p select=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -23,6 +23,10 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Vhpf hpf_src 0 {hpf*vdd}
+Rhpf hpf_src hpf 1k
+Vsp sp_src 0 0
+Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
 
@@ -35,10 +39,10 @@ Iinject vss out dc 0 ac {select}
 Cload out vss {cload}
 
 * The wrapper gives the open top the same instance path as rudbioamp has in the other benches.
-.subckt loop_dut vdd vss inp inn vcm tstep en mode clk rst_n ota_out out
-XOPEN vdd vss inp inn vcm tstep en mode clk rst_n ota_out out rudbioamp_open
+.subckt loop_dut vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out
+XOPEN vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out rudbioamp_open
 .ends
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n ota_out out loop_dut
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out loop_dut
 
 .control
 .include op_check.inc

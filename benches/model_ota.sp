@@ -32,7 +32,7 @@ Vmeter_neg neg_meter sumn 0
 * CORE
 * The Cin, Ct and Cf bottom plates sit on VCM, and OUT is tied to ota_out as in the amplifier.
 * Chold_out is raised to 1 F for the input capacitance, so that ota_out stays still there.
-XCORE vdd vss en vcm vcm vcm vcm sump sumn ota_out ota_out clamp core
+XCORE vdd vss en vcm vcm vcm vcm sump sumn ota_out ota_out clamp vbp core
 Cload ota_out vss {cload}
 Chold_out ota_out vss 1e-18
 

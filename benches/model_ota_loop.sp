@@ -20,7 +20,7 @@ Rneg divided sumn 1k
 Rpos vcm sump 1k
 
 * CORE
-XCORE vdd vss en vcm vcm vcm vcm sump sumn ota_out ota_out clamp core
+XCORE vdd vss en vcm vcm vcm vcm sump sumn ota_out ota_out clamp vbp core
 Cload ota_out vss {cload}
 
 .control

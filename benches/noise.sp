@@ -1,6 +1,6 @@
 rudbioamp input-referred noise
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 leak_rp=1e15 leak_rn=1e15
+.param vdd=1.8 vcm=0.8 hpf=0 leak_rp=1e15 leak_rn=1e15
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -24,13 +24,17 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Vhpf hpf_src 0 {hpf*vdd}
+Rhpf hpf_src hpf 1k
+Vsp sp_src 0 0
+Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
 
 * LOAD
 Cload out vss 4p
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 
 * PSEUDO-RESISTOR LEAKAGE NOISE
 * The pseudo-resistors' conductance is the junction leakage of their inner drains, and the kit's

@@ -1,9 +1,25 @@
 rudbioamp settle phase, hold current and output baseline
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 live=0
+.param vdd=1.8 vcm=0.8 hpf=0 live=0
 * The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
 .param tmax=20n
 .csparam tmax_s={tmax}
+
+* CASES
+* live = 0 keeps the electrodes at VCM. With live = 1 they carry +20 mV (the peak of a full-scale
+* input) while settle starts, and return to VCM during the fast phase. With live = 2 INP steps by
+* 300 mV once the sequence after reset release is over, and the SETTLE pin starts a second
+* sequence 3 us later.
+.param live_in={live == 1 ? 20m : 0}
+.param jump={live == 2 ? 0.3 : 0}
+.param jump_at=127u
+.param pin_at=130u
+.param pin_high={live == 2 ? vdd : 0}
+.param hold_at={live == 2 ? 143u : 15u} $ 10.5 us into the last hard settle
+.param run_end={live == 2 ? 258u : 130u} $ 5.5 us after the last fast phase ends
+.csparam live_case={live}
+.csparam hold_s={hold_at}
+.csparam run_end_s={run_end}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -12,9 +28,7 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 10k
 
 * ELECTRODES
-* With live = 1 the electrodes carry +20 mV (the peak of a full-scale input) while settle opens,
-* and return to VCM afterwards.
-Vinp inp_src 0 pwl(0 {vcm+0.02*live} 30u {vcm+0.02*live} 40u {vcm})
+Vinp inp_src 0 pwl(0 {vcm+live_in} 30u {vcm+live_in} 40u {vcm} {jump_at} {vcm} {jump_at+100n} {vcm+jump})
 Vinn inn_src 0 {vcm}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
@@ -28,20 +42,24 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Vhpf hpf_src 0 {hpf*vdd}
+Rhpf hpf_src hpf 1k
+Vsp sp_src 0 pwl(0 0 {pin_at} 0 {pin_at+1n} {pin_high})
+Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
 
 * LOAD
 Cload out vss 4p
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 
 .control
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  save out vcm vcm_src vdd xdut.xopen.settle xdut.xopen.settle_out
+  save out vcm vcm_src vdd xdut.xopen.settle xdut.xopen.settle_out xdut.xopen.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
   * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
   * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
@@ -49,21 +67,41 @@ else
   * reference for this setting (Runs outside CI, Timing reference of the control logic), and the
   * logic check below guards every run.
   option trtol=1
-  tran 10n 60u 0 $&tmax_s
-  * schedule from the RTL: RST_N released at 2 us, pulse from the third rising CLK edge
+  tran 10n $&run_end_s 0 $&tmax_s
+
+  * SCHEDULE FROM THE RTL
+  * RST_N released at 2 us starts the first sequence on the third rising CLK edge, and the SETTLE
+  * pin at 130 us starts the second.
   set logic_on_us = ( 4.5 )
   set logic_off_us = ( 28.5 )
   set logic_out_off_us = ( 29.5 )
+  set logic_fast_on_us = ( 28.5 )
+  set logic_fast_off_us = ( 124.5 )
+  if live_case = 2
+    set logic_on_us = ( 4.5 132.5 )
+    set logic_off_us = ( 28.5 156.5 )
+    set logic_out_off_us = ( 29.5 157.5 )
+    set logic_fast_on_us = ( 28.5 156.5 )
+    set logic_fast_off_us = ( 124.5 252.5 )
+  end
   .include logic_check.inc
-  let hold_drop = v(vcm_src) - v(vcm)
+
+  * HOLD CURRENT AND BASELINE
+  * VCM also feeds hp_bias's replicas, so the OTA's current into the OUT hold is the drop on Rcm
+  * during the hard settle less the drop once the sequence is over. Both, and OUT, are averaged
+  * over whole clock periods.
+  let vcm_drop = v(vcm_src) - v(vcm)
   let out_error = v(out) - v(vcm_src)
-  meas tran hold_v find hold_drop at=15u
-  meas tran out_end find out_error at=60u
-  let hold_ua = abs(hold_v)/10e3*1e6
+  let hold_from = hold_s - 1e-6
+  let read_from = run_end_s - 3e-6
+  meas tran hold_drop avg vcm_drop from=$&hold_from to=$&hold_s
+  meas tran rest_drop avg vcm_drop from=$&read_from to=$&run_end_s
+  meas tran out_end avg out_error from=$&read_from to=$&run_end_s
+  let hold_ua = abs(hold_drop - rest_drop)/10e3*1e6
   let baseline_mv = 1000*out_end
   let baseline_abs_mv = abs(baseline_mv)
   if $?logic_off_schedule
-    echo "control logic: the settle pulse is off the RTL's schedule, so no figure is printed"
+    echo "control logic: the sequence is off the RTL's schedule, so no figure is printed"
   else
     * RELEASE KICK
     let kick_end = logic_release + 10e-6

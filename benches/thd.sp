@@ -1,6 +1,6 @@
 rudbioamp harmonic distortion at 1 kHz
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 vout_pp=0.8 cload=4p
+.param vdd=1.8 vcm=0.8 hpf=0 vout_pp=0.8 cload=4p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -24,13 +24,17 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
+Vhpf hpf_src 0 {hpf*vdd}
+Rhpf hpf_src hpf 1k
+Vsp sp_src 0 0
+Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
 
 * LOAD
 Cload out vss {cload}
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n out rudbioamp
+XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 
 * LINEAR REFERENCE
 * An RC filter driven like the electrodes shows the numerical floor of this run and FFT.
@@ -43,11 +47,42 @@ Clin lin 0 100p
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  save out lin
-  tran 1u 6m 0 1u
-  set wr_singlescale
-  set wr_vecnames
-  wrdata thd.txt v(out) v(lin)
+  save out lin vcm_src
+
+  * TRANSIENT POINT
+  * The transient solves its own operating point, which can land where op_check's did not. OUT's
+  * mean over the last four cycles must sit within 20 mV of VCM, or the run is repeated from a
+  * reset circuit with gmin ten times larger, up to 1e-12 S.
+  set thd_gmin_value = $op_gmin_value
+  set thd_good = 0
+  while $thd_good = 0
+    tran 1u 6m 0 1u
+    meas tran thd_out_mean avg v(out) from=2m to=6m
+    meas tran thd_vcm_mean avg v(vcm_src) from=2m to=6m
+    let thd_offset_mv = 1000*(thd_out_mean - thd_vcm_mean)
+    if abs(thd_offset_mv) <= 20
+      set thd_good = 1
+    else
+      if $thd_gmin_value >= 0.99e-12
+        break
+      end
+      let thd_next = $thd_gmin_value*10
+      set thd_gmin_value = "$&thd_next"
+      reset
+      option gmin=$thd_gmin_value
+      option klu
+    end
+  end
+  let thd_fs = floor($thd_gmin_value*1e15 + 0.5)
+  echo "thd_offset_mv = $&thd_offset_mv"
+  echo "thd_gmin_fs = $&thd_fs"
+  if $thd_good = 0
+    echo "transient point: OUT over 20 mV from VCM at every gmin, so no waveform is written"
+  else
+    set wr_singlescale
+    set wr_vecnames
+    wrdata thd.txt v(out) v(lin)
+  end
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt core vdd vss en inp inn vcm ct_b sump sumn ota_out out clamp
+.subckt core vdd vss en inp inn vcm ct_b sump sumn ota_out out clamp vbp
 * BLOCKS
 * Wire loads come from the extracted layout (build/gds/core.gds).
 X1 vdd vss en vbp bias_ref

@@ -3,15 +3,15 @@
 .include switches.spice
 .include ../build/rudbio_ctrl.spice
 
-.subckt rudbioamp_open vdd vss inp inn vcm tstep en mode clk rst_n ota_out out
+.subckt rudbioamp_open vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out
 * ANALOG
-XCORE vdd vss en inp inn vcm ct_b sump sumn ota_out out settle_out core
+XCORE vdd vss en inp inn vcm ct_b sump sumn ota_out out settle_out vbp core
 XRP sump vcm pseudo_res
 XRN sumn out pseudo_res
 XSW vdd vss vcm inp inn tstep ct_b sump sumn out park inject hold settle settle_out switches
 
 * CONTROL
-XCTRL clk rst_n en mode park inject hold settle settle_out vdd vss rudbio_ctrl
+XCTRL clk rst_n en mode settle_pin park inject hold settle settle_out fast vdd vss rudbio_ctrl
 
 * WIRE LOADS
 CW1 sump vss 10f $ wire load, switch and pseudo-resistor taps
@@ -24,6 +24,6 @@ CW7 tstep vss 20f $ wire load
 CW8 ct_b vss 10f $ wire load
 .ends
 
-.subckt rudbioamp vdd vss inp inn vcm tstep en mode clk rst_n out
-XOPEN vdd vss inp inn vcm tstep en mode clk rst_n out out rudbioamp_open
+.subckt rudbioamp vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out
+XOPEN vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out out rudbioamp_open
 .ends

@@ -180,3 +180,100 @@ The first cut met every binding row on the schematic, and a review of it asked f
      - The untrimmed output offset was not reported.
      - The ac bench prints OUT's offset from VCM.
      - Project rows ``output_offset_mean`` and ``output_offset_sigma`` over 20 samples at every corner; the README gives both per corner.
+
+Version 2: feedback resistance set by a bias, and the settle sequence
+---------------------------------------------------------------------
+
+The plan for version 2 was reviewed before design work (findings V1 to V5). The table gives each finding with what the design does about it and the row or run that covers it. The bias-set feedback stack (cells feedback_stack and hp_bias) is built and characterised as a block but is not yet in the amplifier, whose pseudo-resistors are still version 1's; the rows that need it in the amplifier are listed as open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A biased element passes at most about 2 UT G, so a fast path of such elements slewed a 0.4 pC error away over hundreds of microseconds, and SETTLE after a 300 mV electrode step needed milliseconds.
+     - blocker
+     - SETTLE runs the whole sequence (hard, then fast). The fast path is a separate lvt device in each half-element, with its gate on a second follower of the element's middle, so its Vsg holds over the swing and six elements share 0.4 V.
+     - ``settle_baseline`` with ``live`` 1 (the input returns 20 mV during the fast phase) and ``live`` 2 (SETTLE after a 300 mV step), which meet their limit only once the stack is in the amplifier.
+   * - V2
+     - An off parallel element's junctions leaked 0.65 to 2 pS at ff_hot against 0.31 pS for 0.05 Hz.
+     - major
+     - Minimum-junction devices; the slow and fast device of each side share one outer diffusion; HPF = 0 at 0.1 Hz.
+     - ``stack_leakage`` at every corner; the high-pass corner rows come with the stack's wiring.
+   * - V3
+     - Each element's n-well sits 0.8 V above the substrate and leaks tens of femtoamperes at 70 C, which no bench saw, and which saturates a stack at HPF = 0.
+     - major
+     - Every element's well carries its n-well diode in the simulated netlist. Measured with the diodes in place, six wells on the elements' middles carried 180 fA at ff_hot through a stack that passes at most about 200 fA at HPF = 0, and the amplifier's point fell to ground. Each well is therefore driven from VDD by a unity-gain amplifier that copies the element's middle, so its leakage no longer flows through the stack. Version 1's stacks had the same exposure, with 1.9e12 ohm at ff_hot and wells on sump and sumn: their benches did not see it.
+     - ``feedback_stack`` bench (conductance per setting at every corner, with the diodes in place); in the amplifier, the ac and noise benches at ff_hot, run outside CI.
+   * - V4
+     - The cascoded tail does not fit at ss, 0 C, 1.62 V.
+     - major
+     - Belongs to the first stage, which is not part of this change.
+     - Open with the first stage.
+   * - V5
+     - A 256-cycle fast phase broke CI's 30 minutes.
+     - major
+     - 96 cycles; the sequence ends 124.5 us after reset release; the settle rows come from the settle bench, which runs the sequence once a case.
+     - CI's wall time in the README.
+
+Review of the feedback stacks, hp_bias and the sequence
+-------------------------------------------------------
+
+The circuit chosen for version 2 was reviewed by one reviewer with no part in it, given the specification, the plan, the findings V1 to V5 and the change, before the change ran at every corner. It ran small decks of the reference, hp_bias and the stacks at tt, ss_cold and ff_hot, the project's pseudo_res, stack_leakage, loop and settle benches at some corners, and worked the loop's phase lag, the charge estimates and the logic by hand. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the followers' bodies on VSS, Vsg grew with the element's middle: 486 fA at +0.4 V against -78 fA at -0.4 V at ss_cold, HPF = 0. With 0.8 Vpp at 1 Hz the stacks pumped OUT's mean by -135 to -177 mV. The THD bench read -65 dB at HPF = 1.
+     - major
+     - Each follower sits in its own p-well tied to its source. THD at HPF = 1 went to -79.7 dB at tt. The reviewer still measured -25 to -49 mV of pumping at 1 and 10 Hz afterwards.
+     - THD at HPF = 1 run outside CI with the stack in the amplifier; the remaining shift is listed as open work (``pumping``).
+   * - W2
+     - With EN low the well drivers are off and the wells float. At EN rise the hard settle pulled every gate to 0.08 V and coupled the wells down to 0.29 V, and they recovered at 0.7 to 3.5 mV/us, so through the fast phase the fast devices ran forward-biased at 210 nS instead of 63 nS, and the loop's phase margin with fast on fell to 59.5 deg in a deck with that conductance.
+     - major
+     - The well drivers' tail is ten times larger (2 nA), and during the hard settle the sinks take vwn (about 1 nA) instead of being driven fully on, so the gates move far less.
+     - Open until the stack is in the amplifier; a case of the fast phase right after EN rises is not yet a bench.
+   * - W3
+     - The fast replica loop was railed at ff_hot (ef at 37 mV), so the fast conductance was the followers' floor, 147 nS.
+     - major
+     - Removed by the source-tied followers: ef sits at 0.22 V and the fast path is 93 nS at ff_hot.
+     - ``feedback_stack`` bench figure ``g_fast_ns``; the loop with the fast path on (70.5 and 63.2 deg with 4 pF at ss_cold and ff_hot) was run outside CI.
+   * - W4
+     - The sign-off posts of the function and step benches still used version 1's windows, inside the fast phase.
+     - major
+     - The posts follow the new schedule.
+     - ``function`` and ``test_step`` rows.
+   * - W5
+     - .noise gives the stack 0.03 to 0.3 of 4kT G.
+     - major
+     - A noise bench that adds each stack's 4kT G from its operating-point conductance was run outside CI; the row stays listed.
+     - ``pseudo_res_noise`` listed.
+   * - W6
+     - The followers, driven fully on through the hard settle, drew 0.2 to 0.4 mA for 24 us at every sequence.
+     - minor
+     - The sinks take vwn during the hard settle.
+     - Supply current during the sequence is not yet a row.
+   * - W7
+     - stack_leakage printed no figure at tt; the baseline was read while the stacks' inner nodes were still 55 to 110 mV off VCM.
+     - minor
+     - Listed; see the open items.
+     - ``stack_leakage`` listed.
+   * - W8
+     - The source-tied followers need p-wells in deep n-well, whose diodes were not in the netlist.
+     - minor
+     - Not added: with the kit's pw2dn card ngspice no longer finds the operating point. The junction's current at 70 C, about 0.08 pA, is under a tenth of the followers' current and lands on the gate lines that they drive.
+     - Open with the drawn elements.
+
+The reviewer found sound: the slow conductance set by the bias (0.60, 0.75 and 0.67 pS at HPF = 0 and 3.0, 3.8 and 4.5 pS at HPF = 1 at ss_cold, tt and ff_hot), a live-input baseline of 0.89 mV after the whole sequence at ss_cold, the fast phase's margin (70.5 and 63.2 deg with 4 pF at ss_cold and ff_hot), the well drivers' DC tracking (1 to 5 mV from 0.43 to 1.28 V at ss_cold), the replica loops (no ringing, within 5% of final 340 to 360 us after EN), and the logic's phases, asynchronous EN and re-triggers.

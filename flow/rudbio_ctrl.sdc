@@ -16,9 +16,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs] ;# switch driver gates and the route to the core
 
 # ASYNCHRONOUS INPUTS
-# RST_N, EN and MODE can change at any time and each enters a two-flop synchroniser, so their hold
-# checks are false. The 5 ns bound only keeps the route to the first stage short.
-set asynchronous_inputs [get_ports {rst_n en mode}]
+# RST_N, EN, MODE and SETTLE can change at any time and each enters a two-flop synchroniser, so
+# their hold checks are false. The 5 ns bound only keeps the route to the first stage short.
+set asynchronous_inputs [get_ports {rst_n en mode settle_pin}]
 set_input_delay 0 -clock clk $asynchronous_inputs
 set_max_delay 5 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
@@ -28,3 +28,10 @@ set_false_path -hold -from $asynchronous_inputs
 # which keeps at least 40 ns between hold opening and inject closing.
 set_output_delay -max 40 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
+
+# EN GATING
+# EN also reaches settle, settle_out and fast through one gate, so that the holds close as soon as
+# the bias turns off. That path has no relation to CLK. It overrides the 5 ns bound from EN, and
+# OpenSTA takes the 40 ns output delay off a max delay to an output port, so 50 ns leaves the
+# same 10 ns that the clocked edges get.
+set_max_delay 50 -ignore_clock_latency -from [get_ports en] -to [get_ports {settle settle_out fast}]

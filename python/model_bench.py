@@ -18,7 +18,7 @@ OSDI = ROOT / "build" / "model" / "ota.osdi"
 OTA_DECK = ROOT / "benches" / "model_ota.sp"
 LOOP_DECK = ROOT / "benches" / "model_ota_loop.sp"
 THD_DECK = ROOT / "benches" / "thd.sp"
-MODEL_CELLS = [ROOT / "model" / "core_model.spice", ROOT / "cells" / "cap_array.spice"]
+MODEL_CELLS = [ROOT / "model" / "core_model.spice", ROOT / "cells" / "bias_ref.spice", ROOT / "cells" / "cap_array.spice"]
 
 RISE_AT, FALL_AT = 20e-6, 80e-6  # seconds, inside the 140 us transient of the OTA deck
 F0, CYCLES, CLOAD = 1e3, 4, "4p"
@@ -26,7 +26,6 @@ LOOP_TONE, LOOP_VPP = 2e3, 0.8  # hertz and volts, the loop deck's tone
 # The operating-point check accepts OUT within 20 mV of VCM, and so does the check of the
 # transient's own point here.
 OFFSET_LIMIT = 0.02
-START_GMIN = (1e-14, 1e-13, 1e-12)
 
 INCLUDE = re.compile(r"""(?i)^\s*\.include\s+['"]?([^'"\s]+)""")
 PARAM = re.compile(r"(?i)^\s*\.param\s+(.*)$")
@@ -83,7 +82,7 @@ def params(lines, given, fixed):
     return kept
 
 
-def compose(deck, header, netlist, given, cells=(), swap=None, gmin=None):
+def compose(deck, header, netlist, given, cells=(), swap=None):
     """A deck that runs on signoff's header and netlist, as signoff runs a deck bench."""
     drop = subckt_names(netlist)
     lines = expand(deck, drop)
@@ -96,9 +95,7 @@ def compose(deck, header, netlist, given, cells=(), swap=None, gmin=None):
     fixed = {name.lower() for line in Path(header).read_text().splitlines() if PARAM.match(line)
              for name in re.findall(r"(\w+)\s*=", PARAM.match(line)[1])}
     body = params(body, given, fixed)
-    # The first .option line sets ngspice's variable gmin, which the operating-point check starts
-    # from, so a larger one is set in the control section.
-    start = ([f"pre_osdi {OSDI}"] if cells else []) + ([f"option gmin={gmin:g}"] if gmin else [])
+    start = [f"pre_osdi {OSDI}"] if cells else []
     body = [line if line.strip().lower() != ".control" else "\n".join([".control", *start]) for line in body]
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *extra, *body, ".end"]) + "\n"
 
@@ -224,23 +221,21 @@ def figures(fit):
 # THD CASE
 
 def thd(header, netlist, folder, vout_pp, model, vcm):
-    """THD of the deck's output, and the point that its check accepted. The transient solves its own point after the
-    check, and where that point lands off VCM, the deck is run again from a gmin ten times larger."""
+    """THD of the deck's output, and the point that its check accepted. The deck checks its own transient's point
+    and writes no waveform where OUT's mean stays off VCM."""
     given = {"vout_pp": vout_pp, "cload": CLOAD}
     cells, swap = (MODEL_CELLS + [folder.parent / "ota_fit.spice"], ("core", "core_model")) if model else ((), None)
-    configured = float(re.search(r"(?i)\bgmin\s*=\s*(\S+)", header.read_text())[1])
-    for gmin in [None] + [value for value in START_GMIN if value > configured]:
-        text = compose(THD_DECK, header, netlist, given, cells, swap, gmin)
-        lines = simulate(text, folder, "thd")
-        point = printed(lines, ("op_error_mv", "op_diff_mv", "op_gmin_fs"))
-        if len(point) < 3 or not (folder / "thd.txt").is_file():
-            raise DataError(f"the THD deck in {folder} found no operating point near VCM, see {folder / 'thd.log'}")
-        table = waveform.read(folder / "thd.txt")
-        distortion = spectrum.thd(table.scale, table.column("v(out)"), F0, CYCLES)
-        if abs(distortion.offset - vcm) <= OFFSET_LIMIT:
-            return distortion, point
-    raise DataError(f"the output of the THD deck in {folder} sits {1e3 * (distortion.offset - vcm):.1f} mV from VCM "
-                    f"even from gmin {max(START_GMIN[-1], configured):g} S")
+    text = compose(THD_DECK, header, netlist, given, cells, swap)
+    lines = simulate(text, folder, "thd")
+    point = printed(lines, ("op_error_mv", "op_diff_mv", "op_gmin_fs"))
+    if len(point) < 3 or not (folder / "thd.txt").is_file():
+        raise DataError(f"the THD deck in {folder} found no operating point near VCM, see {folder / 'thd.log'}")
+    table = waveform.read(folder / "thd.txt")
+    distortion = spectrum.thd(table.scale, table.column("v(out)"), F0, CYCLES)
+    if abs(distortion.offset - vcm) > OFFSET_LIMIT:
+        raise DataError(f"the output of the THD deck in {folder} sits {1e3 * (distortion.offset - vcm):.1f} mV "
+                        f"from VCM, which the deck's own check should have refused")
+    return distortion, point
 
 
 def amplitudes(text):

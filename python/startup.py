@@ -7,7 +7,7 @@ import waveform
 
 SIGNALS = [  # (column in the transient, column in the operating point, figure name)
     ("i(vdd)", "op_idd", "idd"),
-    ("v(xdut.xopen.xcore.vbp)", "op_vbp", "vbp"),
+    ("v(xdut.xopen.vbp)", "op_vbp", "vbp"),
     ("v(xdut.xopen.sump)", "op_sump", "sump"),
     ("v(xdut.xopen.sumn)", "op_sumn", "sumn"),
     ("v(out)", "op_out", "out"),

@@ -8,7 +8,8 @@ import tempfile
 from pathlib import Path
 
 TOP = "rudbio_ctrl"
-PORTS = ["clk", "rst_n", "en", "mode", "park", "inject", "hold", "settle", "settle_out"]
+PORTS = ["clk", "rst_n", "en", "mode", "settle_pin", "park", "inject", "hold", "settle", "settle_out",
+         "fast"]
 SUPPLY = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 YOSYS_TIMEOUT = 600
 

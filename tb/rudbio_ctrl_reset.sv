@@ -4,13 +4,13 @@
 module rudbio_ctrl_reset;
 
   localparam int ResetPoints = 100;  // each power-up start
-  localparam int IdleLimit = 60;  // cycles from release to idle
+  localparam int IdleLimit = 160;  // cycles from release to idle
   localparam int ShownUnknowns = 10;
   localparam int AssertionCheck = 20;  // ns after RST_N falls, before the late check
 
 `include "rudbio_ctrl_stimulus.svh"
 
-  logic park, inject, hold, settle, settle_out;
+  logic park, inject, hold, settle, settle_out, fast;
 
   rudbio_ctrl dut (.*);
 
@@ -25,6 +25,7 @@ module rudbio_ctrl_reset;
 
   // STATES AT ASSERTION
   int in_pulse = 0;
+  int in_fast = 0;
   int in_test = 0;
   int in_open = 0;
   int with_en_low = 0;
@@ -35,7 +36,8 @@ module rudbio_ctrl_reset;
     if (arming) begin
       arming = 0;
       points++;
-      if (settle === 1'b1) in_pulse++;
+      if (settle === 1'b1 && en === 1'b1) in_pulse++;
+      if (fast === 1'b1) in_fast++;
       if (inject === 1'b1) in_test++;
       if (hold === 1'b0 && inject === 1'b0) in_open++;
       if (en === 1'b0) with_en_low++;
@@ -44,16 +46,16 @@ module rudbio_ctrl_reset;
 
   // CHECKS
   function automatic void check();
-    logic [4:0] outputs;
+    logic [5:0] outputs;
     if (!watching) return;
-    outputs = {park, inject, hold, settle, settle_out};
+    outputs = {park, inject, hold, settle, settle_out, fast};
     checks++;
-    for (int i = 0; i < 5; i++)
+    for (int i = 0; i < 6; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknowns++;
         if (shown < ShownUnknowns) begin
           shown++;
-          $display("unknown: cycle %0d, %0d ns after its edge (%s), park inject hold settle settle_out %b",
+          $display("unknown: cycle %0d, %0d ns after its edge (%s), park inject hold settle settle_out fast %b",
                    cycle, ($time + Period / 2) % Period, point_name, outputs);
         end
       end
@@ -69,8 +71,8 @@ module rudbio_ctrl_reset;
   always @(negedge rst_n) #(AssertionCheck) check();
 
   // RESET POINTS
-  // Every release starts a settle pulse. The logic is idle once that pulse and its settle_out
-  // tail are over and the switches have followed MODE.
+  // Every release starts a settle pulse. The logic is idle once that pulse, its settle_out tail
+  // and the fast phase are over and the switches have followed MODE.
   task automatic wait_idle(logic mode_after);
     bit pulse_seen = 0;
     int quiet = 0;
@@ -81,8 +83,8 @@ module rudbio_ctrl_reset;
       cycles++;
       #(LateCheck);
       if (settle_out === 1'b1) pulse_seen = 1;
-      if (pulse_seen && settle === 1'b0 && settle_out === 1'b0 && park === mode_after
-          && inject === mode_after && hold === !mode_after)
+      if (pulse_seen && settle === 1'b0 && settle_out === 1'b0 && fast === 1'b0
+          && park === mode_after && inject === mode_after && hold === !mode_after)
         quiet++;
       else
         quiet = 0;
@@ -96,6 +98,7 @@ module rudbio_ctrl_reset;
   task automatic set_pins_for_release(logic mode_after);
     if (en_next !== 1'b1) change(PinEnable, 1'b1, pick_at());
     if (mode_next !== mode_after) change(PinMode, mode_after, pick_at());
+    if (settle_pin_next !== 1'b0 && settle_pin_next !== 1'b1) change(PinSettle, 1'b0, pick_at());
   endtask
 
   // A held reset is asserted at assert_at and released hold_cycles later at release_at. A short
@@ -122,20 +125,22 @@ module rudbio_ctrl_reset;
   endtask
 
   // POWER-UP
-  // Every flop starts unknown. Start 0 asserts RST_N before the first clock edge with EN and
-  // MODE unknown, start 1 runs the clock with every pin unknown first, and start 2 runs it with
-  // RST_N high and the other pins driven.
+  // Every flop starts unknown. Start 0 asserts RST_N before the first clock edge with MODE and
+  // SETTLE unknown, start 1 runs the clock with every pin unknown first, and start 2 runs it
+  // with RST_N high and the other pins driven. EN reaches settle, settle_out and fast through a
+  // gate, so it is driven from the assertion on (low in start 0, high in start 1).
   task automatic power_up(int variant);
     rst_n = 1'bx;
     en = 1'bx;
     mode = 1'bx;
-    {rst_n_next, en_next, mode_next} = 3'bxxx;
+    settle_pin = 1'bx;
+    {rst_n_next, en_next, mode_next, settle_pin_next} = 4'bxxxx;
     arming = 1;
     case (variant)
       0: begin
-        #(Period / 4) rst_n = 1'b0;
+        #(Period / 4) {rst_n, en} = 2'b00;
         pin_changed(PinReset, 1'b0, Period / 4);
-        rst_n_next = 1'b0;
+        {rst_n_next, en_next} = 2'b00;
         run_cycles(3);
         set_pins_for_release(1'b0);
         next_cycle();
@@ -146,6 +151,7 @@ module rudbio_ctrl_reset;
       1: begin
         run_cycles(5);
         change(PinReset, 1'b0, 600);
+        change(PinEnable, 1'b1, 600);
         next_cycle();
         run_cycles(2);
         set_pins_for_release(1'b1);
@@ -158,6 +164,7 @@ module rudbio_ctrl_reset;
         change(PinReset, 1'b1, 300);
         change(PinEnable, 1'b1, 300);
         change(PinMode, 1'b0, 300);
+        change(PinSettle, 1'b0, 300);
         run_cycles(4);
         reset_point(0, Period - Guard, 0, Period - Guard, 1'b0);
       end
@@ -184,9 +191,10 @@ module rudbio_ctrl_reset;
     // REPORT
     $display("%s start %0d: %0d resets, %0d checks, %0d unknown outputs", Netlist, variant,
              points, checks, unknowns);
-    $display("%s start %0d: asserted in a pulse %0d, in test %0d, with both switches open %0d, with EN low %0d",
-             Netlist, variant, in_pulse, in_test, in_open, with_en_low);
-    if (points != ResetPoints + 1 || checks == 0 || in_pulse == 0 || in_test == 0 || not_idle != 0)
+    $display("%s start %0d: asserted in a pulse %0d, in the fast phase %0d, in test %0d, with both switches open %0d, with EN low %0d",
+             Netlist, variant, in_pulse, in_fast, in_test, in_open, with_en_low);
+    if (points != ResetPoints + 1 || checks == 0 || in_pulse == 0 || in_fast == 0 || in_test == 0
+        || not_idle != 0)
       $fatal(1, "%s start %0d: the reset test did not run as planned", Netlist, variant);
     $display("reset result: unknowns %0d resets %0d", unknowns, points);
     $finish;

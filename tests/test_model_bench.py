@@ -52,10 +52,9 @@ def test_params_leave_the_header_its_own_and_take_the_given_values():
     assert lines[2] == ".param tone=2k"
 
 
-def test_compose_swaps_the_core_and_starts_from_a_larger_gmin(project):
+def test_compose_swaps_the_core(project):
     text = model_bench.compose(project / "benches" / "case.sp", project / "header.spice", project / "netlist.spice",
-                               {"vout_pp": 0.4}, cells=[project / "cells" / "core.spice"], swap=("core", "core_model"),
-                               gmin=1e-13)
+                               {"vout_pp": 0.4}, cells=[project / "cells" / "core.spice"], swap=("core", "core_model"))
     lines = text.splitlines()
     assert lines[0] == "case title"
     assert lines[1] == f'.include "{project / "header.spice"}"'
@@ -65,7 +64,7 @@ def test_compose_swaps_the_core_and_starts_from_a_larger_gmin(project):
     assert not any(line.startswith(".param vdd") for line in lines)
     control = lines.index(".control")
     assert lines[control + 1].startswith("pre_osdi ")
-    assert lines[control + 2] == "option gmin=1e-13"
+    assert not any(line.startswith("option gmin") for line in lines)
     assert lines[-1] == ".end" and lines.count(".end") == 1
 
 

@@ -61,7 +61,7 @@ def test_density_outside_data_fails():
 
 def test_step_edges_come_from_the_bench():
     edges, tolerance = plots.step_edges()
-    assert edges == [("rise", 60e-6, 100e-6), ("fall", 100e-6, 140e-6)]
+    assert edges == [("rise", 140e-6, 180e-6), ("fall", 180e-6, 220e-6)]
     assert tolerance == 0.001
 
 

@@ -6,7 +6,7 @@ import pytest
 import startup
 from waveform import DataError
 
-NAMES = ["time", "i(vdd)", "v(xdut.xopen.xcore.vbp)", "v(xdut.xopen.sump)", "v(xdut.xopen.sumn)", "v(out)"]
+NAMES = ["time", "i(vdd)", "v(xdut.xopen.vbp)", "v(xdut.xopen.sump)", "v(xdut.xopen.sumn)", "v(out)"]
 FINAL = {"idd": 7e-6, "vbp": 1.24, "sump": 0.8, "sumn": 0.8, "out": 0.8}
 
 

@@ -15,28 +15,35 @@ rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG elect
 | MODE | input | 0 normal, 1 test |
 | CLK | input | control clock, 1 MHz within 10% whenever a settle pulse can run |
 | RST_N | input | active-low reset of the control logic |
+| HPF | input | high-pass corner select (0 for 0.1 Hz, 1 for 0.5 Hz); not yet connected, see below |
+| SETTLE | input | a rising edge, synchronised, runs the settle sequence, for recovery after an electrode pop or overload |
 
 ## Operation
 
 In normal mode (MODE = 0) the electrodes reach the summing nodes through the input capacitors, the test capacitor's free plate is held at VCM, and OUT gives 20 times the differential input around VCM. The common-mode input is rejected by the capacitor match and by the OTA, and the electrodes' DC offsets are blocked by the input capacitors.
 
-After reset release, after EN rises and after every MODE change, the control logic runs a settle pulse. For 24 clock cycles it holds the summing nodes and OUT at VCM, so that a step on the input capacitors does not have to leak away through the pseudo-resistors. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. While EN is low the settle pulse is held on, and the count starts when EN rises again. EN reaches the bias reference directly, so the bias starts without a clock.
+After reset release, after EN rises, after every MODE change and after a rising edge on SETTLE, the control logic runs the settle sequence. For 24 clock cycles (the hard settle) it holds the summing nodes and OUT at VCM, so that a step on the input capacitors does not have to leak away through the pseudo-resistors. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. The logic then asserts fast for 96 cycles (the fast settle) before normal operation; a new trigger during either phase restarts the sequence from the hard settle.
+
+The fast path that fast turns on, and the bias-set feedback resistance that HPF selects, are built as the cells feedback_stack and hp_bias but are not yet part of the amplifier: in this release the pseudo-resistors are version 1's leakage-set stacks, HPF is not connected, and the fast phase leaves the circuit as it is. The high-pass corner is therefore still the leakage figure of the electrical table.
+
+While EN is low, the summing nodes and OUT are held at VCM at once, without the clock. EN reaches the bias reference directly, so the bias starts without a clock, and the sequence runs when the EN synchroniser sees EN rise.
 
 | Output of the control logic | Reset | Normal | Test |
 |---|---|---|---|
 | park (INP, INN to VCM) | off | off | on |
 | inject (Ct to TSTEP) | off | off | on |
 | hold (Ct to VCM) | on | on | off |
-| settle (summing nodes to VCM) | off | pulse | pulse |
-| settle_out (OUT to VCM, M6's gate on the replica) | off | pulse, one cycle longer | pulse, one cycle longer |
+| settle (summing nodes to VCM) | off | hard settle | hard settle |
+| settle_out (OUT to VCM, M6's gate on the replica) | off | hard settle and one cycle | hard settle and one cycle |
+| fast (fast path across Cf, not yet connected) | off | fast settle | fast settle |
 
 inject and hold are never on in the same cycle. Entering test mode, hold opens with the start of settle and park and inject close one cycle later. Leaving test mode, park and inject open first and hold closes one cycle later.
 
 ### Clock and reset
 
 - RST_N is asserted asynchronously and released through a two-stage synchroniser, so the logic leaves reset on the second CLK edge after RST_N rises.
-- EN and MODE each pass a two-stage synchroniser. A pin change takes effect on the third CLK edge after it.
-- The settle pulse starts with that edge and lasts 24 CLK cycles, and settle_out one cycle more. At 1 MHz OUT is released about 28 us after a pin change, and at 0.9 MHz about 31 us after it.
+- EN, MODE and SETTLE each pass a two-stage synchroniser. A pin change (a rising edge for SETTLE) takes effect on the third CLK edge after it. EN low forces the holds at once.
+- The hard settle starts with that edge and lasts 24 CLK cycles, and settle_out one cycle more; the fast settle follows for 96 cycles. At 1 MHz OUT is released about 28 us after a pin change and the sequence ends about 123 us after it (124.5 us after RST_N is released); at 0.9 MHz about 31 us and 137 us.
 - CLK must run at 1 MHz within 10% whenever a settle pulse can run. The pulse is a fixed count, and the start-up figures and the tester's wait below assume that clock.
 - The control logic closes timing at 20 MHz at the slow and fast corners with a 5% derate, which covers a faster clock elsewhere on the chip, but the settle timing is specified at 1 MHz only.
 - Power-up must release RST_N only after VDD and VCM are final, with CLK running. The settle pulse after reset release then covers the bias start-up at every corner.
@@ -143,15 +150,15 @@ The tester checks the gain path through the test capacitor. In test mode both el
 1. Apply VDD and VCM with EN = 1, RST_N low and CLK running at 1 MHz.
 2. Release RST_N once VDD and VCM are final.
 3. Hold INP and INN at VCM or leave them open, hold TSTEP at VCM, and set MODE = 1.
-4. Wait 60 us after the MODE change (or after RST_N, if MODE was already 1).
+4. Wait 150 us after the MODE change (or after RST_N, if MODE was already 1).
 5. Read OUT through the chip's own ADC (reading A).
 6. Step TSTEP to VCM + 100 mV and wait 20 us. Read OUT (reading B).
 7. Return TSTEP to VCM and wait 20 us. Read OUT (reading C).
-8. Set MODE = 0 and wait 60 us before the amplifier is used.
+8. Set MODE = 0 and wait 150 us before the amplifier is used.
 
 OUT must be read through the chip's own ADC, or any path that loads OUT with at most 4 pF. A tester channel on a pad (20 pF or more) slows the output stage and makes it ring, so OUT must never be sampled from a pad directly.
 
-The 60 us wait covers the release at every corner. The settle pulse ends and OUT is released about 28 us after the MODE change at 1 MHz, or 31 us at 0.9 MHz. The release kick is at most 8.75 mV and has decayed before 60 us, since the step bench, which steps TSTEP 60 us after RST_N is released with MODE at 1, sees its two edges agree within 0.0047 mV over the corners and the mismatch samples. The 20 us wait covers the step's settling to 0.1%, which takes at most 12.62 us (ss_cold, mismatch sample). The limits below come from run D2, the step bench at tt, ss_cold and ff_hot with 10 fixed-seed mismatch samples each (`signoff sim signoff/rudbioamp.toml step --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out build/step_window`, commit f5f9531, extracted core).
+The 150 us wait covers the whole settle sequence at every corner: OUT is released about 28 us after the MODE change and the fast settle ends about 123 us after it at 1 MHz, or 137 us at 0.9 MHz. The step bench now steps TSTEP 140 us after RST_N is released with MODE at 1. The 20 us wait covers the step's settling to 0.1%. The limits below come from run D2, when the wait was 60 us: the step bench at tt, ss_cold and ff_hot with 10 fixed-seed mismatch samples each (`signoff sim signoff/rudbioamp.toml step --corner tt,ss_cold,ff_hot --samples 10 -j 2 --out build/step_window`, commit f5f9531, extracted core). They have not been run again with the longer wait.
 
 | Test | Simulated, corners and mismatch | Pass limits |
 |---|---|---|

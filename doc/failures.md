@@ -129,3 +129,27 @@ Fix: the decks set gmin with `option gmin=` inside .control.
 ## Slow DC sweeps of the extracted core
 Each point of a DC sweep of the extracted core needed gmin stepping (about 34 ms a point), which made the model bench too slow for CI.
 Fix: the servo sweep steps ota_out by 10 mV, and the common-mode error is read from three single points instead of a sweep.
+
+## Feedback stacks saturated by their own wells at ff_hot
+The first biased stack had each element's n-well on its own middle node, as planned. With the n-well diodes in the netlist, six wells leaked about 180 fA at ff, 70 C into a stack that passes at most about 200 fA at HPF = 0, and the ac bench's operating point fell to the state with the summing nodes near ground at every gmin. The ratio of a stack's largest current to its wells' leakage is 2 UT G over one well's current, whatever the number of elements, so more elements do not help.
+Fix: each element's well is driven by a unity-gain amplifier from its middle node, so the well's leakage is drawn from VDD. A PMOS follower and diode pair left the well 10 mV low at ff_hot (its diode ran in triode at Vsg near zero), and its forward junctions saturated the stack again; the amplifier has an NMOS input pair with the output device 7% wider, which puts the well within 1 mV of its element at ff_hot. At ff_hot 1 mV on the wells still moves the stacks' common level by about 15 mV, so mismatch of the drivers at hot corners is a risk that no sample covers yet.
+
+## A second operating point near ground
+With the bias-set stacks, the amplifier's DC equations also have a solution with the summing nodes and OUT near ground, where each follower's output cannot go below VSS and the stacks stop conducting. Newton found it from a cold start at ss_cold and ff_hot, and op_check rejected it, so benches printed nothing.
+Fix, with the stack in the amplifier: each bench started its points at VCM through .nodeset, because the settle sequence always leaves the circuit there, and a point that ended elsewhere was still rejected. The stack's own benches keep that start.
+
+## The stacks pumped OUT's level and cost 20 dB of THD
+At HPF = 1, THD at 0.8 Vpp read -65 dB at tt, with OUT's mean drifting 1 mV a cycle. The gate followers had their bodies on VSS, so their gain was 1/n and each element's Vsg grew with its voltage.
+Fix: each follower's body is tied to its source, in its own p-well; THD at HPF = 1 became -79.7 dB at tt.
+
+## The noise analysis finds no operating point at ff_hot
+ngspice's noise analysis gives the kit's transistors extra source and drain nodes at 1 mohm, and from that point its Newton iteration fails where op and ac converge. With version 1 the bench raised gmin to 1e-11 S; with the bias-set stacks, gmin above about 1e-13 S across every junction outweighs the stacks' current and the only point left is the one near ground. At ff_hot neither route gives a point within 20 mV of VCM: a longer transient fallback from op's point, looser tolerances, other pivot settings and more Newton iterations were tried and failed.
+Not fixed. With the mismatch samples below, it keeps the bias-set stack out of the amplifier for now, so that every row met before is still met.
+
+## Mismatch samples at ss_cold without an operating point
+With the bias-set stacks in the amplifier, 3 of the first 11 ss_cold mismatch samples of the ac bench printed no gain: one found no operating point at any gmin, and two found op's point only at 1e-13 S, after which the ac analysis's own point fell to the state near ground. Starting the analysis straight after an op, without a reset, did not change either.
+Not fixed: the gain rows over mismatch are binding, so the stack stays out of the amplifier until its points converge.
+
+## The kit's channel noise in weak inversion
+The stack's own noise in .noise was 3 to 30% of 4kT G (a single slow device at Vsg 0.3 V, 0.4%). The kit's cards use tnoimod = 1, whose thermal noise in deep weak inversion falls far below 4kT gds at Vds = 0.
+Fix, with the stack in the amplifier: the noise bench added each stack's 4kT G from its conductance at the operating point. pseudo_res_noise stays listed.
