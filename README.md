@@ -61,6 +61,20 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 | ss_cold | 0.54 | 4.70 | -6.66 | 10.76 | -1.71 |
 | ff_hot | -0.27 | 0.76 | -1.73 | 0.99 | -0.55 |
 
+This version adds the settle sequence's fast-settle phase and the SETTLE pin to the control logic, and the bias-set feedback stack (feedback_stack, hp_bias) as blocks that are not yet in the amplifier. A `signoff run` of signoff/rudbioamp.toml on a fresh clone of commit b4b9e3e, stopped after 50 minutes, gave the same figures as the table above for every bench that finished (ac, noise, loop, thd, cmrr, step, startup, model and the pseudo-resistor bench, extracted core), and these for the new rows and cases:
+
+| Row or case | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|
+| OUT against VCM after the whole sequence, inputs quiet (mV) | 1.82 | 0.24 | 8.53 | met, extracted core | b4b9e3e, stopped run |
+| the same with a live input at release (mV) | 400.9 | 399.2 | 408.3 | missed, listed | b4b9e3e, stopped run |
+| the same after SETTLE following a 300 mV electrode step (mV) | 1.82 | | | met at tt; ss_cold and ff_hot did not finish | b4b9e3e, stopped run |
+| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed | b4b9e3e, stopped run |
+| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.032 | 0.30 | missed, listed | signoff sim, working tree |
+| bias-set stack's conductance: HPF = 0, HPF = 1 (pS), fast (nS) | 0.71, 3.6, 74 | 0.58, 2.9, 62 | 0.62, 4.3, 93 | block figures | signoff sim, working tree |
+| startup, settle time (us) | 14.6 | 40 | 14.4 | met, extracted core | b4b9e3e, stopped run |
+
+The startup figure at ss_cold rose from 15 to 40 us with the longer sequence. The run was stopped because the function bench, whose 1.14 ms at a 20 ns step limit passed signoff's 30-minute limit while sharing the machine, printed nothing; it now has 90 minutes. The CI wall time of this version has therefore not been measured.
+
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 
 At ss_cold the points are solved with gmin at 1e-13 S, where gmin sets part of the summing nodes' DC level (open item op-gmin), so its spread is partly ngspice's.
