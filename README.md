@@ -72,8 +72,10 @@ This version adds the settle sequence's fast-settle phase and the SETTLE pin to 
 | bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.032 | 0.30 | missed, listed | signoff sim, working tree |
 | bias-set stack's conductance: HPF = 0, HPF = 1 (pS), fast (nS) | 0.71, 3.6, 74 | 0.58, 2.9, 62 | 0.62, 4.3, 93 | block figures | signoff sim, working tree |
 | startup, settle time (us) | 14.6 | 40 | 14.4 | met, extracted core | b4b9e3e, stopped run |
+| whole circuit in a transient at 1 kHz (dB), fit from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | signoff sim, baab5c2, about 21 minutes a corner alone |
+| supply current in that run (uA) | 7.58 | 5.87 | 10.35 | met at tt (the row's corner), extracted core | signoff sim, baab5c2 |
 
-The startup figure at ss_cold rose from 15 to 40 us with the longer sequence. The run was stopped because the function bench, whose 1.14 ms at a 20 ns step limit passed signoff's 30-minute limit while sharing the machine, printed nothing; it now has 90 minutes. The CI wall time of this version has therefore not been measured.
+The startup figure at ss_cold rose from 15 to 40 us with the longer sequence. The run was stopped because the function bench, whose 1.14 ms at a 20 ns step limit passed signoff's 30-minute limit while sharing the machine, printed nothing; it now has 90 minutes, and run alone it took about 21 minutes a corner. The planted start-up fault was caught at tt on a patched copy (140 us against 50 us). The CI wall time of this version has not been measured; by the stopped run it will be well over the 30 minutes that CI aims at.
 
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 
