@@ -25,7 +25,7 @@ Each run ends as soon after its last fast phase as its reading allows.
 - function: the sine starts at 130 us and sinefit.py takes the whole cycle from 140 us (--start 140e-6), so the run is 1.14 ms long. A fit from 135 us gives the same gain to 0.0001 dB.
 - startup: the supply-ramp run is 140 us long and the EN run 168 us, 5.5 us past each run's last fast phase. With the bias-set stacks in the amplifier, the supply current changed by 1% (tt) to 17% (ss_cold) when the fast phase ended, so a run that stops during the fast phase cannot show whether the current has settled inside startup.py's 5% band.
 
-The function bench used to run with a 2 us step limit. With it the fast phase ended 45 cycles early at tt, and with 200 ns or 50 ns it ended 8 or 20 cycles late, so logic_check.inc rejected the run. The bench now uses the clocked benches' 20 ns limit, at which the schedule holds. The clock's edges set most time steps at any limit, so the cost is small, but the run is close to signoff's 30-minute time-out on a loaded machine.
+The function bench used to run with a 2 us step limit. With it the fast phase ended 45 cycles early at tt, and with 200 ns or 50 ns it ended 8 or 20 cycles late, so logic_check.inc rejected the run. The bench now uses the clocked benches' 20 ns limit, at which the schedule holds. The clock's edges set most time steps at any limit, so the cost is small, but on a loaded machine the run passed signoff's default 30 minutes, and the bench now has 90.
 
 ## CPU time
 
@@ -39,7 +39,7 @@ Commit b4b9e3e, where hp_bias and the bias-set stacks are not yet in the amplifi
 | settle | live = 1 | 130 us | 200 | 224 | 206 |
 | settle | live = 2 | 258 us | 423 | 431 | 427 |
 | step | | 220 us | 334 | 333 | 366 |
-| startup | both runs | 140 us and 168 us | 531 | not measured | 451 |
+| startup | both runs | 140 us and 168 us | 531 | 451 | 451 |
 | function | | 1.14 ms | 1100 | 1182 | 1306 |
 
 Working tree on top of 161488d, with hp_bias and the bias-set stacks in the amplifier:
