@@ -144,12 +144,22 @@ Fix: each follower's body is tied to its source, in its own p-well; THD at HPF =
 
 ## The noise analysis finds no operating point at ff_hot
 ngspice's noise analysis gives the kit's transistors extra source and drain nodes at 1 mohm, and from that point its Newton iteration fails where op and ac converge. With version 1 the bench raised gmin to 1e-11 S; with the bias-set stacks, gmin above about 1e-13 S across every junction outweighs the stacks' current and the only point left is the one near ground. At ff_hot neither route gives a point within 20 mV of VCM: a longer transient fallback from op's point, looser tolerances, other pivot settings and more Newton iterations were tried and failed.
-Not fixed. With the mismatch samples below, it keeps the bias-set stack out of the amplifier for now, so that every row met before is still met.
+Not fixed. With the mismatch samples below, it keeps the bias-set stack out of the amplifier for now, so that every row met before is still met. Later, with the two-route ladder below, op converged at ff_hot at 1e-15 S and the noise analysis's own point still failed on both routes at every gmin up to 1e-11 S (1557 mV from VCM). Under .noise the kit's devices get internal source and drain nodes whose conductance ngspice resets to 1e3 S, next to femtoampere currents. Giving every device nrd = nrs = 1 in a copy of the deck cut those warnings from 1936 to 352, all in the core, and the first two attempts still failed.
 
 ## Mismatch samples at ss_cold without an operating point
 With the bias-set stacks in the amplifier, 3 of the first 11 ss_cold mismatch samples of the ac bench printed no gain: one found no operating point at any gmin, and two found op's point only at 1e-13 S, after which the ac analysis's own point fell to the state near ground. Starting the analysis straight after an op, without a reset, did not change either.
 Not fixed: the gain rows over mismatch are binding, so the stack stays out of the amplifier until its points converge.
 
+## Operating points at ss_cold that depend on the first Newton pass
+With the stacks wired in (runs/stack_wired.patch), no amplifier bench had a nodeset and op_check always ran ngspice's first Newton pass ahead of gmin and source stepping (`optran 1 1 1`). At ss_cold, samples 2, 3 and 14 found no point at any gmin, and sample 8 found op's point at 1e-14 S, after which the ac analysis's own point failed.
+Tried in the patch, for the ac and noise benches: every point starts at VCM through a nodeset (benches/op_start.inc), and op_check tries each gmin with the first Newton pass and then without it (`optran 0 1 1`) before it raises gmin. A reset gives optran's flags their defaults back, so they are given again after every reset, and an analysis that misses its own point tries op's other route before a larger gmin. The ac bench solves with SPARSE, because KLU missed the ac analysis's own point in sample 2 where SPARSE found it. Nominal ss_cold and samples 1, 2, 4 and 8 then reached op and the ac analysis's point at 1e-15 S with HPF = 0, and all but sample 2 (1e-14 S) with HPF = 1, at 200 to 550 s of CPU a sample for both settings. The outcome still turns on details that should not matter: with the nodeset written as {vcm} instead of 0.8, nominal ss_cold with HPF = 0 failed both routes at 1e-15 S, so the ladder makes a point likely rather than certain.
+Not fixed: sample 3. A transient operating point run for 1000 s and for 10 000 s settles to the same state within 8 uV, with both summing nodes 76 mV below VCM and OUT 4.6 mV below, so the sample fails the 20 mV check whatever the solver does. The drops across XRP's six elements range from 2.5 mV next to sump to 19 mV, so either a current leaves every node of the stack or the elements' conductances differ by up to eight times. The current that holds the summing nodes down has not been found. Sample 14 was not tried again.
+
 ## The kit's channel noise in weak inversion
 The stack's own noise in .noise was 3 to 30% of 4kT G (a single slow device at Vsg 0.3 V, 0.4%). The kit's cards use tnoimod = 1, whose thermal noise in deep weak inversion falls far below 4kT gds at Vds = 0.
 Fix, with the stack in the amplifier: the noise bench added each stack's 4kT G from its conductance at the operating point. pseudo_res_noise stays listed.
+
+## The stacks pump OUT's mean under a full-scale swing
+The pumping bench sweeps one stack from VCM to either side and finds the mean shift that brings its current, averaged over a 0.8 Vpp sine, to zero. OUT's mean moves by 34.7, 40.0 and 26.7 mV at tt, ss_cold and ff_hot, always downwards, where the architecture's risk list allows 10 mV. Each element conducts more when its middle is high, because the gate follower's Vgs, which is the element's Vsg, grows by about 14 mV from the low end of the swing to the high end. About half of that is the sink, whose current rises with its drain voltage (28% from 0.1 to 0.9 V at L = 1, 22% at L = 4, alone with a fixed gate), and half the follower's own Vgs, which rises 8 mV at a fixed current as its drain-source voltage shrinks.
+Tried, at tt, on the element only (the replica unchanged, so G moved to 0.85 and 0.32 pS): the follower at L = 2 left 31.4 mV, and the sink at L = 4 left 30.6 mV. A cascode on the sink does not fit, because the low end of the swing leaves the sink's drain about 0.1 V above VSS at ss_cold.
+Not fixed: the pumping row stays listed.
