@@ -127,6 +127,22 @@ The datasheet names these runs beside the CI run. Each ran alone in its own fold
 
 Every circuit netlist and the layout script are the same in these commits as in 0c822ad, the commit of the CI run. Of the benches they ran, the loop bench gained only the write of its curve (ad62331) and the start-up script only its handling of a signal still off at the end of the run. In D2 the rising step lies between -199.58 and -199.42 mV, OUT's baseline in test mode between 785 and 824 mV, and the slowest settling to 0.1% is 12.62 us (ss_cold, one mismatch sample).
 
+### The bias-set stack in the amplifier
+
+runs/stack_wired.patch puts hp_bias and the two bias-set feedback stacks in the amplifier in place of the pseudo-resistors, with the benches and rows that go with them. We ran its benches with `signoff sim signoff/rudbioamp.toml BENCH --corner CORNER` in a worktree of commit d93f089 holding an earlier state of the patch, without the VCM nodeset and the two-route ladder of Design failures, which came after these runs. Runs M1 and M2 also used an earlier ac deck that read HPF = 0 only. The core is extracted as in CI; the stacks, hp_bias and the switches are simulated from their SPICE, with the n-well diodes in place.
+
+| Run | Bench and options | What it gave |
+|---|---|---|
+| M1 | ac, tt, 20 samples, `-j 2` | every sample converged (18 at 1e-15 S, one at 1e-14 S, one at 1e-13 S); gain 25.999 to 26.005 dB; high-pass corner with HPF = 0 0.060 to 0.154 Hz; OUT's offset -2.56 to 1.70 mV, and 8.53 mV in the sample at 1e-13 S |
+| M2 | ac, ss_cold, 20 samples, `-j 3` | 16 samples converged, at 1e-15 or 1e-14 S, with OUT's offset within 1.3 mV and corners of 0.041 to 0.114 Hz; samples 2, 3 and 14 found no operating point, and sample 8 found op's point (1.28 mV) but none for its ac analysis |
+| T1 | ac, tt, `--samples 0` | gain 26.001 dB; high-pass corner 0.1062 Hz with HPF = 0 and 0.5417 Hz with HPF = 1; low-pass corner 157.1 kHz; every point at 1e-15 S |
+| T2 | loop, tt, `--samples 0 --at fast=1` | phase margin with the fast path on 76.0 deg at 1 pF and 68.8 deg at 4 pF, crossover 116.8 and 110.8 kHz |
+| T3 | noise, tt, `--samples 0` | 6.83 uVrms with HPF = 0 and 7.25 uVrms with HPF = 1; the stacks' added thermal noise is 2.9% and 13.2% of the power, the NMOS mirror 66.9% and 59.5%; each stack 1418 Gohm and 278 Gohm at the operating point; op at 1e-15 S, the noise analysis's own point at 1e-13 S |
+| T4 | thd, tt, `--samples 0`, HPF = 1 | -79.8 dB at 0.8 Vpp and -76.6 dB at 0.4 Vpp |
+| T5 | settle, tt, `--samples 0` | OUT after the whole sequence 0.96 mV with quiet inputs, 1.34 mV with +20 mV on the electrodes at release and 0.96 mV after SETTLE following a 300 mV step; release kick 7.07 mV; hold current 0.052 uA |
+
+At tt every row that these runs read is met except the stretch noise row, including the three settle-baseline cases, which version 1 misses with a live input. The high-pass corner with HPF = 1 was not run over mismatch, and ss_cold and ff_hot were run only in M2. At ss_cold the standard deviation of OUT's offset is 0.73 mV over the 17 samples whose op converged in M2, against 5.50 mV for version 1 in CI. What keeps the stack out of the project's configuration is the four ss_cold samples without a point and the noise analysis at ff_hot (Design failures, sections on the operating points at ss_cold and on the noise analysis at ff_hot). The ladder's own runs (nominal ss_cold and samples 1, 2, 4 and 8) are in the first of those sections.
+
 ## Earlier runs on the schematic
 
 The runs below were made on the files of commit 2a7c55d, on the schematics with their estimated wire loads and before the drawn core, with two cores each and logs in a scratch folder. They have not been repeated on the extracted core. Run PL was `signoff sim signoff/rudbioamp.toml loop --corner tt,ss_cold,ff_hot --samples 0 --at cload=1p,4p -j 2`, run F `signoff run runs/fixed_rc.toml -j 2`, run PA `signoff sim signoff/rudbioamp.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 2`, and run G0 `signoff run runs/gmin.toml -j 2` with the runs/gmin.toml of that commit, the project's configuration with gmin at 1e-16 S (now `-D gmin=1e-16` on the project's own configuration).
