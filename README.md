@@ -61,21 +61,23 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 | ss_cold | 0.54 | 4.70 | -6.66 | 10.76 | -1.71 |
 | ff_hot | -0.27 | 0.76 | -1.73 | 0.99 | -0.55 |
 
-This version adds the settle sequence's fast-settle phase and the SETTLE pin to the control logic, and the bias-set feedback stack (feedback_stack, hp_bias) as blocks that are not yet in the amplifier. A `signoff run` of signoff/rudbioamp.toml on a fresh clone of commit b4b9e3e, stopped after 50 minutes, gave the same figures as the table above for every bench that finished (ac, noise, loop, thd, cmrr, step, startup, model and the pseudo-resistor bench, extracted core), and these for the new rows and cases:
+This version adds the settle sequence's fast-settle phase and the SETTLE pin to the control logic, the bias-set feedback stack (feedback_stack, hp_bias) as blocks that are not yet in the amplifier, and the pumping bench, which reads OUT's mean shift under 0.8 Vpp from one stack's I-V. CI on commit bf8527e (`.ci/run` on a fresh clone with an empty HOME) ended with signoff/core.toml in SIGNOFF PASS and signoff/rudbioamp.toml in SIGNOFF OPEN, 24 of its 31 rows met, every failure on the list of open items. The rows that failed are cmrr, stack_leakage, pseudo_res_noise, the two settle-baseline rows, pumping and output_offset_sigma, the last at 5.50 mV at ss_cold against 5 mV (version 1 read 4.70 mV there), because at ss_cold gmin at 1e-13 S, not the pseudo-resistors, sets the summing nodes' DC level and the OTA's offset reaches OUT ten to fifteen times. These are the figures of that run for the rows and cases that this version adds or moves:
 
 | Row or case | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|
-| OUT against VCM after the whole sequence, inputs quiet (mV) | 1.82 | 0.24 | 8.53 | met, extracted core | b4b9e3e, stopped run |
-| the same with a live input at release (mV) | 400.9 | 399.2 | 408.3 | missed, listed | b4b9e3e, stopped run |
-| the same after SETTLE following a 300 mV electrode step (mV) | 1.82 | | | met at tt; ss_cold and ff_hot did not finish | b4b9e3e, stopped run |
-| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed | b4b9e3e, stopped run |
-| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.032 | 0.30 | missed, listed | signoff sim, working tree |
-| bias-set stack's conductance: HPF = 0, HPF = 1 (pS), fast (nS) | 0.71, 3.6, 74 | 0.58, 2.9, 62 | 0.62, 4.3, 93 | block figures | signoff sim, working tree |
-| startup, settle time (us) | 14.6 | 40 | 14.4 | met, extracted core | b4b9e3e, stopped run |
-| whole circuit in a transient at 1 kHz (dB), fit from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | signoff sim, baab5c2, about 21 minutes a corner alone |
-| supply current in that run (uA) | 7.58 | 5.87 | 10.35 | met at tt (the row's corner), extracted core | signoff sim, baab5c2 |
+| OUT against VCM after the whole sequence, inputs quiet (mV) | 1.82 | 0.24 | 8.53 | met, extracted core | CI, bf8527e |
+| the same with a live input at release (mV) | 400.9 | 399.2 | 408.3 | missed, listed | CI, bf8527e |
+| the same after SETTLE following a 300 mV electrode step (mV) | 1.82 | 0.03 | 8.53 | met, extracted core | CI, bf8527e |
+| the same over 20 mismatch samples at tt, inputs quiet (mV) | 1.19 to 22.99 | | | missed, listed | CI, bf8527e |
+| untrimmed output offset, standard deviation over 20 samples (mV) | 2.74 | 5.50 | 0.75 | missed at ss_cold, listed | CI, bf8527e |
+| OUT's mean shift under 0.8 Vpp, worse HPF setting (mV) | -34.7 | -40.0 | -26.7 | missed, listed | CI, bf8527e |
+| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed | CI, bf8527e |
+| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.031 | 0.29 | missed, listed | CI, bf8527e |
+| startup, bias within 5% of final (us) | 14.6 | 40 | 14.4 | met, extracted core | CI, bf8527e |
+| whole circuit in a transient at 1 kHz (dB), fit from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | CI, bf8527e |
+| supply current in that run (uA) | 7.58 | 5.87 | 10.35 | met at tt (the row's corner), extracted core | CI, bf8527e |
 
-The startup figure at ss_cold rose from 15 to 40 us with the longer sequence. The run was stopped because the function bench, whose 1.14 ms at a 20 ns step limit passed signoff's 30-minute limit while sharing the machine, printed nothing; it now has 90 minutes, and run alone it took about 21 minutes a corner. The planted start-up fault was caught at tt on a patched copy (140 us against 50 us). The CI wall time of this version has not been measured; by the stopped run it will be well over the 30 minutes that CI aims at.
+Wired into the amplifier by runs/stack_wired.patch, outside CI, the stack met at tt the high-pass corners (0.106 Hz with HPF = 0 and 0.542 Hz with HPF = 1), the loop's margin with the fast path on, noise at both settings and the three settle-baseline cases (0.96 to 1.34 mV), and brought the offset's spread at ss_cold to 0.73 mV; 4 of 20 ss_cold mismatch samples still found no operating point, and neither did the noise analysis at ff_hot (Runs outside CI, The bias-set stack in the amplifier). It stays out of the amplifier until those points converge, so HPF is not connected. The startup figure at ss_cold is 40 us with the longer sequence, against 15 us in version 1.
 
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 

@@ -153,7 +153,7 @@ Not fixed: the gain rows over mismatch are binding, so the stack stays out of th
 ## Operating points at ss_cold that depend on the first Newton pass
 With the stacks wired in (runs/stack_wired.patch), no amplifier bench had a nodeset and op_check always ran ngspice's first Newton pass ahead of gmin and source stepping (`optran 1 1 1`). At ss_cold, samples 2, 3 and 14 found no point at any gmin, and sample 8 found op's point at 1e-14 S, after which the ac analysis's own point failed.
 Tried in the patch, for the ac and noise benches: every point starts at VCM through a nodeset (benches/op_start.inc), and op_check tries each gmin with the first Newton pass and then without it (`optran 0 1 1`) before it raises gmin. A reset gives optran's flags their defaults back, so they are given again after every reset, and an analysis that misses its own point tries op's other route before a larger gmin. The ac bench solves with SPARSE, because KLU missed the ac analysis's own point in sample 2 where SPARSE found it. Nominal ss_cold and samples 1, 2, 4 and 8 then reached op and the ac analysis's point at 1e-15 S with HPF = 0, and all but sample 2 (1e-14 S) with HPF = 1, at 200 to 550 s of CPU a sample for both settings. The outcome still turns on details that should not matter: with the nodeset written as {vcm} instead of 0.8, nominal ss_cold with HPF = 0 failed both routes at 1e-15 S, so the ladder makes a point likely rather than certain.
-Not fixed: sample 3. A transient operating point run for 1000 s and for 10 000 s settles to the same state within 8 uV, with both summing nodes 76 mV below VCM and OUT 4.6 mV below, so the sample fails the 20 mV check whatever the solver does. The drops across XRP's six elements range from 2.5 mV next to sump to 19 mV, so either a current leaves every node of the stack or the elements' conductances differ by up to eight times. The current that holds the summing nodes down has not been found. Sample 14 was not tried again.
+Not fixed: sample 3. A transient operating point run for 1000 s and for 10 000 s settles to the same state within 8 uV, with both summing nodes 76 mV below VCM and OUT 4.6 mV below, so the sample fails the 20 mV check whatever the solver does. The drops across XRP's six elements range from 2.5 mV next to sump to 19 mV, so either a current leaves every node of the stack or the elements' conductances differ by up to eight times. The current that holds the summing nodes down has not been found. In that settled state the two halves of each element carry channel currents that differ by about 3.7 fA (2.8 against 6.4 fA in the element next to sump, 40.3 against 44.3 fA in the one next to VCM), so a current of that size leaves every element's middle, although the gate, junction and substrate currents of the devices on it are all under 0.02 fA. That is about the KCL error that ngspice's relative tolerance allows there (1e-3 of 0.8 V across 3 to 6 pS), so the 76 mV may belong to the solver rather than the circuit. One op with reltol at 1e-6 found no point near VCM, and nothing more was tried. Sample 14 was not tried again.
 
 ## The kit's channel noise in weak inversion
 The stack's own noise in .noise was 3 to 30% of 4kT G (a single slow device at Vsg 0.3 V, 0.4%). The kit's cards use tnoimod = 1, whose thermal noise in deep weak inversion falls far below 4kT gds at Vds = 0.
