@@ -104,7 +104,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 1125 s (18.8 minutes), both configurations and the planted faults included, as .ci/run measured and printed it for commit 0c822ad. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 8202 s (137 minutes) for commit bf8527e, both configurations and the planted faults included, as .ci/run measured and printed it, against 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks. Of that run, the spec check of the whole amplifier took 5640 s, with the settle bench's 20 mismatch samples at tt the last to finish, and the four planted faults 2443 s, most of it the start-up fault, whose bench runs at every corner with the start-up leg cut. The rest of this paragraph is version 1's. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
 
 ## Layout of the tree
 
