@@ -66,13 +66,13 @@ This version adds the settle sequence's fast-settle phase and the SETTLE pin to 
 | Row or case | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|
 | OUT against VCM after the whole sequence, inputs quiet (mV) | 1.82 | 0.24 | 8.53 | met, extracted core | CI, bf8527e |
-| the same with a live input at release (mV) | 400.9 | 399.2 | 408.3 | missed, listed | CI, bf8527e |
+| the same with a live input at release (mV) | 400.9 | 399.2 | 408.3 | missed, listed, extracted core | CI, bf8527e |
 | the same after SETTLE following a 300 mV electrode step (mV) | 1.82 | 0.03 | 8.53 | met, extracted core | CI, bf8527e |
-| the same over 20 mismatch samples at tt, inputs quiet (mV) | 1.19 to 22.99 | | | missed, listed | CI, bf8527e |
-| untrimmed output offset, standard deviation over 20 samples (mV) | 2.74 | 5.50 | 0.75 | missed at ss_cold, listed | CI, bf8527e |
-| OUT's mean shift under 0.8 Vpp, worse HPF setting (mV) | -34.7 | -40.0 | -26.7 | missed, listed | CI, bf8527e |
-| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed | CI, bf8527e |
-| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.031 | 0.29 | missed, listed | CI, bf8527e |
+| the same over 20 mismatch samples at tt, inputs quiet (mV) | 1.19 to 22.99 | | | missed, listed, extracted core | CI, bf8527e |
+| untrimmed output offset, standard deviation over 20 samples (mV) | 2.74 | 5.50 | 0.75 | missed at ss_cold, listed, extracted core | CI, bf8527e |
+| OUT's mean shift under 0.8 Vpp, worse HPF setting (mV) | -34.7 | -40.0 | -26.7 | missed, listed, SPICE of one stack | CI, bf8527e |
+| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed, SPICE | CI, bf8527e |
+| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.031 | 0.29 | missed, listed, SPICE | CI, bf8527e |
 | startup, bias within 5% of final (us) | 14.6 | 40 | 14.4 | met, extracted core | CI, bf8527e |
 | whole circuit in a transient at 1 kHz (dB), fit from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | CI, bf8527e |
 | supply current in that run (uA) | 7.58 | 5.87 | 10.35 | met at tt (the row's corner), extracted core | CI, bf8527e |
