@@ -13,8 +13,11 @@ Rcm vcm_src vcm 10k
 
 * ELECTRODES
 * The sine starts once the sequence after reset release is over, so Cin stores only the electrode
-* offset and the fast path across Cf, which sets a wrong gain, is off. The fit takes the one whole
-* cycle from 140 us.
+* offset and the fast path across Cf, which sets a wrong gain, is off. The fit takes the half period
+* from 140 us to 640 us: with the frequency known its three unknowns are fixed by half a period, and
+* at tt, ss_cold and ff_hot it gave the gain of the whole period from 140 us within 0.0005 dB (the
+* CI run on bf8527e, refitted). That run took 2.7 CPU-seconds per simulated microsecond (3100 s for
+* 1.14 ms at tt), so the second half period cost about 22 minutes of CPU time a corner.
 Vinp inp_src 0 sin({vcm+offset} {amplitude} 1k 130u)
 Vinn inn_src 0 {vcm}
 Rinp inp_src inp 1k
@@ -46,7 +49,7 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  save inp inn out vdd#branch vdd xdut.xopen.settle xdut.xopen.settle_out xdut.xopen.fast
+  save inp inn out vdd#branch vdd xdut.settle xdut.settle_out xdut.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
   * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
   * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
@@ -57,7 +60,7 @@ else
   * ended 8 or 20 cycles late. The clock's edges set most steps anyway, so 20 ns costs only
   * about a tenth more time.
   option trtol=1
-  tran 100n 1.14m 0 $&tmax_s
+  tran 100n 640u 0 $&tmax_s
   * schedule from the RTL: RST_N released at 2 us, sequence from the third rising CLK edge
   set logic_on_us = ( 4.5 )
   set logic_off_us = ( 28.5 )

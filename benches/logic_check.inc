@@ -15,7 +15,7 @@ let logic_points = length(v(vdd))
 let logic_error_us = 0
 
 * SETTLE RISING
-let logic_high = v(xdut.xopen.settle) gt logic_half
+let logic_high = v(xdut.settle) gt logic_half
 let logic_change = logic_high[1,logic_points-1] - logic_high[0,logic_points-2]
 let logic_found = floor(mean(logic_change gt 0.5)*length(logic_change) + 0.5)
 let logic_count = 0
@@ -23,7 +23,7 @@ foreach logic_expected $logic_on_us
   let logic_count = logic_count + 1
   if logic_count < logic_found + 0.5
     let logic_edge = -1
-    meas tran logic_edge when v(xdut.xopen.settle)=$&logic_half rise=$&logic_count
+    meas tran logic_edge when v(xdut.settle)=$&logic_half rise=$&logic_count
     let logic_error_us = max(logic_error_us, abs(1e6*logic_edge - $logic_expected))
   end
 end
@@ -40,7 +40,7 @@ foreach logic_expected $logic_off_us
   let logic_count = logic_count + 1
   if logic_count < logic_found + 0.5
     let logic_edge = -1
-    meas tran logic_edge when v(xdut.xopen.settle)=$&logic_half fall=$&logic_count
+    meas tran logic_edge when v(xdut.settle)=$&logic_half fall=$&logic_count
     let logic_error_us = max(logic_error_us, abs(1e6*logic_edge - $logic_expected))
   end
 end
@@ -50,19 +50,24 @@ if abs(logic_found - logic_count) > 0.5
 end
 
 * SETTLE_OUT FALLING
-* The last settle_out fall opens OUT, and the bench measures from it.
-let logic_high = v(xdut.xopen.settle_out) gt logic_half
+* The last settle_out fall opens OUT, and the bench measures from it; logic_first_release keeps the
+* first.
+let logic_high = v(xdut.settle_out) gt logic_half
 let logic_change = logic_high[0,logic_points-2] - logic_high[1,logic_points-1]
 let logic_found = floor(mean(logic_change gt 0.5)*length(logic_change) + 0.5)
 let logic_count = 0
 let logic_release = -1
+let logic_first_release = -1
 foreach logic_expected $logic_out_off_us
   let logic_count = logic_count + 1
   if logic_count < logic_found + 0.5
     let logic_edge = -1
-    meas tran logic_edge when v(xdut.xopen.settle_out)=$&logic_half fall=$&logic_count
+    meas tran logic_edge when v(xdut.settle_out)=$&logic_half fall=$&logic_count
     let logic_error_us = max(logic_error_us, abs(1e6*logic_edge - $logic_expected))
     let logic_release = logic_edge
+    if logic_count < 1.5
+      let logic_first_release = logic_edge
+    end
   end
 end
 if abs(logic_found - logic_count) > 0.5
@@ -71,7 +76,7 @@ if abs(logic_found - logic_count) > 0.5
 end
 
 * FAST RISING
-let logic_high = v(xdut.xopen.fast) gt logic_half
+let logic_high = v(xdut.fast) gt logic_half
 let logic_change = logic_high[1,logic_points-1] - logic_high[0,logic_points-2]
 let logic_found = floor(mean(logic_change gt 0.5)*length(logic_change) + 0.5)
 let logic_count = 0
@@ -79,7 +84,7 @@ foreach logic_expected $logic_fast_on_us
   let logic_count = logic_count + 1
   if logic_count < logic_found + 0.5
     let logic_edge = -1
-    meas tran logic_edge when v(xdut.xopen.fast)=$&logic_half rise=$&logic_count
+    meas tran logic_edge when v(xdut.fast)=$&logic_half rise=$&logic_count
     let logic_error_us = max(logic_error_us, abs(1e6*logic_edge - $logic_expected))
   end
 end
@@ -96,7 +101,7 @@ foreach logic_expected $logic_fast_off_us
   let logic_count = logic_count + 1
   if logic_count < logic_found + 0.5
     let logic_edge = -1
-    meas tran logic_edge when v(xdut.xopen.fast)=$&logic_half fall=$&logic_count
+    meas tran logic_edge when v(xdut.fast)=$&logic_half fall=$&logic_count
     let logic_error_us = max(logic_error_us, abs(1e6*logic_edge - $logic_expected))
   end
 end

@@ -38,9 +38,11 @@ Iinject vss out dc 0 ac {select}
 * LOAD
 Cload out vss {cload}
 
-* The wrapper gives the open top the same instance path as rudbioamp has in the other benches.
+* The wrapper is rudbioamp with the loop open: the same instance paths as in the other benches,
+* and the same control logic.
 .subckt loop_dut vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out
-XOPEN vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out rudbioamp_open
+XOPEN vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast ota_out out rudbioamp_open
+XCTRL clk rst_n en mode settle_pin park inject hold settle settle_out fast vdd vss rudbio_ctrl
 .ends
 XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out loop_dut
 

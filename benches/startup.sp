@@ -1,12 +1,15 @@
 rudbioamp power-up and enable
 .include ../cells/rudbioamp.spice
 .param vdd=1.8 vcm=0.8 hpf=0 ramp=1
+.csparam ramp_case={ramp}
 * The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
 .param tmax=20n
 .csparam tmax_s={tmax}
 
 * SUPPLIES
-* The first run ramps VDD and VCM together in 10 us, the second starts with them up and raises EN.
+* ramp = 1 (the startup row) ramps VDD and VCM together in 10 us; ramp = 0 (the enable_settle row)
+* starts with them up and raises EN. Each is a run of its own, so that the planted start-up fault,
+* which the startup row catches, runs only the first.
 Vdd vdd_src 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 10u {vdd})
 Rdd vdd_src vdd 1
 Vss vss 0 0
@@ -39,20 +42,31 @@ Cload out vss 4p
 XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 
 .control
-* operating point of the normal state, with every source at its final value
+* operating point of the normal state, with every source at its final value: the EN run's own
+* sources hold EN low at time 0, so its reference point is found with ramp = 1. The case is kept in
+* a variable, because the reset sets ramp_case again from the altered ramp.
+if ramp_case = 0
+  set enable_run
+  alterparam ramp=1
+  reset
+end
 .include op_check.inc
 let op_idd = -i(vdd)
 let op_vbp = v(xdut.xopen.vbp)
 let op_sump = v(xdut.xopen.sump)
 let op_sumn = v(xdut.xopen.sumn)
 let op_out = v(out)
+let op_ramp = 1
+if $?enable_run
+  let op_ramp = 0
+end
 set wr_singlescale
 set wr_vecnames
-wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out
+wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out op_ramp
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  save vdd#branch xdut.xopen.vbp xdut.xopen.sump xdut.xopen.sumn out vdd xdut.xopen.settle xdut.xopen.settle_out xdut.xopen.fast
+  save vdd#branch xdut.xopen.vbp xdut.xopen.sump xdut.xopen.sumn out vdd xdut.settle xdut.settle_out xdut.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
   * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
   * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the
@@ -60,36 +74,42 @@ else
   * reference for this setting (Runs outside CI, Timing reference of the control logic), and the
   * logic check below guards every run.
   option trtol=1
-  * Both runs go on to 5.5 us after the fast phase ends. During the sequence the supply current
+  * Each run goes on to 5.5 us after the fast phase ends. During the sequence the supply current
   * differs from the normal state's by up to 5%, which is startup.py's band, so a run that stops
   * earlier cannot tell whether the current has settled.
-  tran 10n 140u 0 $&tmax_s
-  * schedule from the RTL: RST_N released at 12 us, sequence from the third rising CLK edge
-  set logic_on_us = ( 14.5 )
-  set logic_off_us = ( 38.5 )
-  set logic_out_off_us = ( 39.5 )
-  set logic_fast_on_us = ( 38.5 )
-  set logic_fast_off_us = ( 134.5 )
-  .include logic_check.inc
-  wrdata startup_ramp.txt i(vdd) v(xdut.xopen.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
-  alterparam ramp=0
-  reset
-  option gmin=$op_gmin_value
-  option klu
-  option trtol=1
-  tran 10n 168u 0 $&tmax_s
-  * schedule from the RTL: EN low holds settle and settle_out high from the start, without the
-  * clock, and the count starts once the EN synchroniser sees EN rise at 40 us
-  set logic_on_us = ( )
-  set logic_off_us = ( 66.5 )
-  set logic_out_off_us = ( 67.5 )
-  set logic_fast_on_us = ( 66.5 )
-  set logic_fast_off_us = ( 162.5 )
-  .include logic_check.inc
-  if $?logic_off_schedule
-    echo "control logic: a sequence is off the RTL's schedule, so no waveform is written"
+  if $?enable_run = 0
+    tran 10n 140u 0 $&tmax_s
+    * schedule from the RTL: RST_N released at 12 us, sequence from the third rising CLK edge
+    set logic_on_us = ( 14.5 )
+    set logic_off_us = ( 38.5 )
+    set logic_out_off_us = ( 39.5 )
+    set logic_fast_on_us = ( 38.5 )
+    set logic_fast_off_us = ( 134.5 )
+    .include logic_check.inc
+    wrdata startup_run.txt i(vdd) v(xdut.xopen.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
   else
-    wrdata startup_enable.txt i(vdd) v(xdut.xopen.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
+    alterparam ramp=0
+    reset
+    option gmin=$op_gmin_value
+    if $?op_sparse
+    else
+      option klu
+    end
+    option trtol=1
+    tran 10n 168u 0 $&tmax_s
+    * schedule from the RTL: EN low holds settle and settle_out high from the start, without the
+    * clock, and the count starts once the EN synchroniser sees EN rise at 40 us
+    set logic_on_us = ( )
+    set logic_off_us = ( 66.5 )
+    set logic_out_off_us = ( 67.5 )
+    set logic_fast_on_us = ( 66.5 )
+    set logic_fast_off_us = ( 162.5 )
+    .include logic_check.inc
+    if $?logic_off_schedule
+      echo "control logic: the sequence is off the RTL's schedule, so no waveform is written"
+    else
+      wrdata startup_run.txt i(vdd) v(xdut.xopen.vbp) v(xdut.xopen.sump) v(xdut.xopen.sumn) v(out)
+    end
   end
 end
 .endc

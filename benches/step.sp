@@ -46,7 +46,7 @@ XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
-  save out vdd xdut.xopen.settle xdut.xopen.settle_out xdut.xopen.fast
+  save out vdd xdut.settle xdut.settle_out xdut.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal
   * transitions, and the counter skipped counts at sf, 27 C and at ff, 0 C, 1.98 V (Design
   * failures, Control logic off the RTL's schedule under integration). trtol 1 keeps the

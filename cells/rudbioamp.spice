@@ -3,15 +3,12 @@
 .include switches.spice
 .include ../build/rudbio_ctrl.spice
 
-.subckt rudbioamp_open vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out
+.subckt rudbioamp_open vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast ota_out out
 * ANALOG
 XCORE vdd vss en inp inn vcm ct_b sump sumn ota_out out settle_out vbp core
 XRP sump vcm pseudo_res
 XRN sumn out pseudo_res
 XSW vdd vss vcm inp inn tstep ct_b sump sumn out park inject hold settle settle_out switches
-
-* CONTROL
-XCTRL clk rst_n en mode settle_pin park inject hold settle settle_out fast vdd vss rudbio_ctrl
 
 * WIRE LOADS
 CW1 sump vss 10f $ wire load, switch and pseudo-resistor taps
@@ -25,5 +22,10 @@ CW8 ct_b vss 10f $ wire load
 .ends
 
 .subckt rudbioamp vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out
-XOPEN vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out out rudbioamp_open
+* The analog part, with OTA output and OUT joined; the loop bench opens them. The control nets
+* are its ports, so that a bench can drive them through the logic's own output gates on the RTL's
+* schedule (the settle_mc bench) without simulating the logic's flip-flops.
+XOPEN vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast out out rudbioamp_open
+* CONTROL
+XCTRL clk rst_n en mode settle_pin park inject hold settle settle_out fast vdd vss rudbio_ctrl
 .ends

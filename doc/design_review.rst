@@ -70,7 +70,7 @@ The plan was reviewed before design work, by reading it and the specification wi
    * - R12
      - A 1 MHz CLK with 1 ns edges puts a breakpoint in every microsecond.
      - minor
-     - CLK is stopped in the THD deck. The function deck runs with CLK, cut from 2 ms to 1.06 ms, what its sine fit needs.
+     - CLK is stopped in the THD deck. The function deck runs with CLK, cut from 2 ms to 1.06 ms, what its sine fit needs; in version 2, with the longer sequence, to 640 us, where the fit takes half a period (Clocked benches and the settle sequence, Run lengths).
      - CI wall time, recorded in the README.
    * - R13
      - pfet_01v8 switches have no overdrive at 0.8 V from 1.62 V at ss and 0 C.
@@ -116,7 +116,7 @@ Two changes to the OTA were reviewed before they were run at every corner, by a 
      - The stacked mirror raised d1 from 0.69 V to 0.80 to 0.85 V, leaving M1 157 to 250 mV at the hot corners. The offset changed sign between ss_cold and ff_hot, and settle stored it 26 times: the quiet baseline reached 11 mV at ss_cold and 21 mV at ff_hot, where settle_kick failed with 21.7 mV.
      - major
      - The single-device mirror was kept, and the noise stretch row stays listed.
-     - ``settle_kick`` and ``settle_baseline`` (live = 0) at every corner.
+     - ``settle_kick`` and ``settle_baseline`` (the quiet case, read from the first sequence of live = 2) at every corner.
    * - H2
      - With the same offset, the startup row failed at fs, 70 C, 1.98 V: OUT stayed 68 mV from its operating point after the settle pulse.
      - major
@@ -218,8 +218,8 @@ The plan for version 2 was reviewed before design work (findings V1 to V5). The 
    * - V5
      - A 256-cycle fast phase broke CI's 30 minutes.
      - major
-     - 96 cycles; the sequence ends 124.5 us after reset release; the settle rows come from the settle bench, which runs the sequence once a case.
-     - CI's wall time in the README.
+     - 96 cycles; the sequence ends 124.5 us after reset release; the settle rows come from the settle bench, which runs the sequence once a case. After CI on bf8527e took 8202 s: the quiet case is read from live = 2's first sequence, the mismatch samples run the settle_mc bench without the flip-flops, the function bench fits half a period and the start-up fault runs only the supply ramp (Design failures, CI over its time limit).
+     - CI's wall time in the README; still over 30 minutes, listed as ci-wall-time.
 
 Review of the feedback stacks, hp_bias and the sequence
 -------------------------------------------------------

@@ -34,14 +34,14 @@ def last_outside(time, value, reference, band):
 def clock_current(table, period, end, count=10):
     """What the control logic's clock edges draw from the supply, averaged over a period.
 
-    ngspice's operating point has CLK stopped, so its current leaves this out. It is taken from
-    the EN run while EN is still low: over whole periods the supply current is the static
-    current plus the edges' charge, and the median, which the short edge spikes don't move,
-    is the static current.
+    ngspice's operating point has CLK stopped, so its current leaves this out. It is taken over
+    count whole periods before end, where the logic only sees its clock: over whole periods the
+    supply current is the static current plus the edges' charge, and the median, which the short
+    edge spikes don't move, is the static current.
     """
     start = end - count * period
     if start < table.scale[0]:
-        raise waveform.DataError(f"{table.path}: fewer than {count} clock periods before EN rises")
+        raise waveform.DataError(f"{table.path}: fewer than {count} clock periods before {end:.6g} s")
     idd = -table.column("i(vdd)")
     mean = waveform.average(table.scale, idd, start, end)
     grid = np.linspace(start, end, 100 * count, endpoint=False)
@@ -76,30 +76,41 @@ def settle_times(table, reference, period, band, start, clock=0.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Time until supply current, bias and summing nodes reach the operating point, "
-                                     "the current with the clock's share added")
-    parser.add_argument("ramp", help="wrdata file of the supply-ramp run")
-    parser.add_argument("enable", help="wrdata file of the EN run")
-    parser.add_argument("op", help="wrdata file of the operating-point values")
+                                     "the current with the clock's share added, after the supply ramp or after EN rises")
+    parser.add_argument("run", help="wrdata file of the transient")
+    parser.add_argument("op", help="wrdata file of the operating-point values, with op_ramp = 1 for the supply-ramp run "
+                        "and 0 for the EN run")
     parser.add_argument("--period", type=waveform.positive, default=1e-6, help="clock period for the current average (s)")
     parser.add_argument("--band", type=waveform.positive, default=0.05, help="allowed relative error")
-    parser.add_argument("--enable-at", type=waveform.positive, required=True, help="time of the EN rise in the second run (s)")
+    parser.add_argument("--enable-at", type=waveform.positive, help="time of the EN rise in the EN run (s)")
+    parser.add_argument("--tail-periods", type=waveform.count, default=5,
+                        help="clock periods at the end of the supply-ramp run that give the clock's share (default 5)")
     args = parser.parse_args(argv)
 
     try:
         reference = waveform.read(args.op, min_rows=1)
-        enable_table = waveform.read(args.enable)
-        clock = clock_current(enable_table, args.period, args.enable_at)
-        ramp = settle_times(waveform.read(args.ramp), reference, args.period, args.band, 0.0, clock)
-        enable = settle_times(enable_table, reference, args.period, args.band, args.enable_at, clock)
+        table = waveform.read(args.run)
+        case = reference.column("op_ramp")[0]
+        if case not in (0.0, 1.0):
+            raise waveform.DataError(f"{args.op}: op_ramp is {case:.6g}, not 1 (supply ramp) or 0 (EN)")
+        if case == 1.0:
+            # The ramp run has no stretch with only the clock running before its sequence, so the
+            # clock's share is taken from its last periods, after the sequence.
+            clock = clock_current(table, args.period, float(table.scale[-1]), args.tail_periods)
+            times = settle_times(table, reference, args.period, args.band, 0.0, clock)
+        else:
+            if args.enable_at is None:
+                raise waveform.DataError("the EN run needs --enable-at")
+            clock = clock_current(table, args.period, args.enable_at)
+            times = settle_times(table, reference, args.period, args.band, args.enable_at, clock)
     except waveform.DataError as error:
         sys.exit(f"startup: {error}")
 
     print(f"clock_idd_ua = {clock * 1e6:.4g}")
-
-    for name, value in ramp.items():
-        print(f"settle_{name}_us = {value * 1e6:.4g}")
-    print(f"settle_us = {max(ramp.values()) * 1e6:.4g}")
-    print(f"en_settle_us = {max(enable.values()) * 1e6:.4g}")
+    prefix = "settle" if case == 1.0 else "en_settle"
+    for name, value in times.items():
+        print(f"{prefix}_{name}_us = {value * 1e6:.4g}")
+    print(f"{prefix}_us = {max(times.values()) * 1e6:.4g}")
 
 
 if __name__ == "__main__":

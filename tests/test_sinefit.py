@@ -36,6 +36,24 @@ def test_fit_residual_of_known_harmonic():
     assert result.residual_fraction == pytest.approx(0.02, rel=0.01)
 
 
+def test_fit_over_half_a_period():
+    # with the frequency known, half a period fixes offset, amplitude and phase
+    time = uneven_time(2e-3, 2000)
+    value = 0.75 + 0.3 * np.cos(2 * np.pi * F0 * time + 0.4)
+    result = sinefit.fit(time, value, F0, start=0.3e-3, halves=1)
+    assert result.amplitude == pytest.approx(0.3, rel=1e-4)
+    assert result.phase == pytest.approx(0.4, abs=1e-3)
+    assert result.offset == pytest.approx(0.75, abs=1e-4)
+    assert result.stop == pytest.approx(0.8e-3)
+    assert result.halves == 1 and result.cycles == 0
+
+
+def test_fit_refuses_more_half_periods_than_recorded():
+    time = uneven_time(1.5e-3, 500)
+    with pytest.raises(DataError, match="whole half periods"):
+        sinefit.fit(time, np.sin(2 * np.pi * F0 * time), F0, start=0.6e-3, halves=2)
+
+
 def test_fit_refuses_short_record():
     time = uneven_time(1.5e-3, 500)
     with pytest.raises(DataError, match="whole periods"):
@@ -64,6 +82,22 @@ def test_gain_offset_and_residual(cli, write_table):
     assert outcome.figures["out_offset_mv"] == pytest.approx(3.0, abs=0.01)
     assert outcome.figures["residual_pct"] < 0.01
     assert set(outcome.figures) == {"gain_db", "out_offset_mv", "residual_pct"}
+
+
+def test_half_period_window_from_the_command_line(cli, write_table):
+    path = function_table(write_table, uneven_time(3e-3, 3000), offset=0.803)
+    outcome = cli("sinefit", path, "--f0", 1000, "--start", 1e-3, "--half-periods", 1,
+                  "--input", "v(inp)", "--minus", "v(inn)", "--output", "v(out)")
+    assert outcome.returncode == 0, outcome.stderr
+    assert outcome.figures["gain_db"] == pytest.approx(26.02, abs=0.005)
+    assert outcome.figures["out_offset_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_cycles_and_half_periods_exclude_each_other(cli, write_table):
+    path = function_table(write_table, uneven_time(3e-3, 3000))
+    outcome = cli("sinefit", path, "--f0", 1000, "--cycles", 1, "--half-periods", 1,
+                  "--input", "v(inp)", "--output", "v(out)")
+    assert outcome.returncode != 0
 
 
 def test_single_ended_input_halves_gain(cli, write_table):
