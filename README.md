@@ -61,21 +61,23 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 | ss_cold | 0.54 | 4.70 | -6.66 | 10.76 | -1.71 |
 | ff_hot | -0.27 | 0.76 | -1.73 | 0.99 | -0.55 |
 
-This version adds the settle sequence's fast-settle phase and the SETTLE pin to the control logic, the bias-set feedback stack (feedback_stack, hp_bias) as blocks that are not yet in the amplifier, and the pumping bench, which reads OUT's mean shift under 0.8 Vpp from one stack's I-V. CI on commit bf8527e (`.ci/run` on a fresh clone with an empty HOME) ended with signoff/core.toml in SIGNOFF PASS and signoff/rudbioamp.toml in SIGNOFF OPEN, 24 of its 31 rows met, every failure on the list of open items. The rows that failed are cmrr, stack_leakage, pseudo_res_noise, the two settle-baseline rows, pumping and output_offset_sigma, the last at 5.50 mV at ss_cold against 5 mV (version 1 read 4.70 mV there), because at ss_cold gmin at 1e-13 S, not the pseudo-resistors, sets the summing nodes' DC level and the OTA's offset reaches OUT ten to fifteen times. These are the figures of that run for the rows and cases that this version adds or moves:
+This version adds the settle sequence's fast-settle phase and the SETTLE pin to the control logic, the bias-set feedback stack (feedback_stack, hp_bias) as blocks that are not yet in the amplifier, and the pumping bench, which reads OUT's mean shift under 0.8 Vpp from one stack's I-V. CI on commit 8e77abf (`.ci/run` on a fresh clone with an empty HOME) ended with signoff/core.toml in SIGNOFF PASS and signoff/rudbioamp.toml in SIGNOFF OPEN, 25 of its 32 rows met, every failure on the list of open items. The rows that failed are cmrr, stack_leakage, pseudo_res_noise, the two settle-baseline rows, pumping and output_offset_sigma, the last at 5.50 mV at ss_cold against 5 mV (version 1 read 4.70 mV there), because at ss_cold gmin at 1e-13 S, not the pseudo-resistors, sets the summing nodes' DC level and the OTA's offset reaches OUT ten to fifteen times. Commit 8e77abf also cut CI's time (Design failures, CI over its time limit): the quiet settle case is read from the first sequence of live = 2, the 20 mismatch samples of settle_baseline_mismatch run the settle_mc bench, which drives the analog part through the logic's own output gates on the RTL's schedule and gave the settle bench's baselines sample by sample within 0.0011 mV (Clocked benches and the settle sequence, in doc/notes/clocked_benches.md), the function bench fits half a period of its sine, and the startup bench's EN run is a case of its own, judged by the new row enable_settle. These are the figures of that run for the rows and cases that this version adds or moves:
 
 | Row or case | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|
-| OUT against VCM after the whole sequence, inputs quiet (mV) | 1.82 | 0.24 | 8.53 | met, extracted core | CI, bf8527e |
-| the same with a live input at release (mV) | 400.9 | 399.2 | 408.3 | missed, listed, extracted core | CI, bf8527e |
-| the same after SETTLE following a 300 mV electrode step (mV) | 1.82 | 0.03 | 8.53 | met, extracted core | CI, bf8527e |
-| the same over 20 mismatch samples at tt, inputs quiet (mV) | 1.19 to 22.99 | | | missed, listed, extracted core | CI, bf8527e |
-| untrimmed output offset, standard deviation over 20 samples (mV) | 2.74 | 5.50 | 0.75 | missed at ss_cold, listed, extracted core | CI, bf8527e |
-| OUT's mean shift under 0.8 Vpp, worse HPF setting (mV) | -34.7 | -40.0 | -26.7 | missed, listed, SPICE of one stack | CI, bf8527e |
-| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed, SPICE | CI, bf8527e |
-| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.031 | 0.29 | missed, listed, SPICE | CI, bf8527e |
-| startup, bias within 5% of final (us) | 14.6 | 40 | 14.4 | met, extracted core | CI, bf8527e |
-| whole circuit in a transient at 1 kHz (dB), fit from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | CI, bf8527e |
-| supply current in that run (uA) | 7.58 | 5.87 | 10.35 | met at tt (the row's corner), extracted core | CI, bf8527e |
+| OUT against VCM after the whole sequence, inputs quiet (mV), the first sequence of live = 2 | 1.82 | 0.24 | 8.53 | met, extracted core | CI, 8e77abf |
+| the same with a live input at release, live = 1 (mV) | 400.9 | 399.2 | 408.3 | missed, listed, extracted core | CI, 8e77abf |
+| the same after SETTLE following a 300 mV electrode step, live = 2 (mV) | 1.82 | 0.03 | 8.53 | met, extracted core | CI, 8e77abf |
+| the same over 20 mismatch samples at tt, inputs quiet, settle_mc bench (mV, magnitude) | 1.19 to 22.99 | | | missed, listed, extracted core | CI, 8e77abf |
+| release kick, inputs quiet (mV) | 3.23 | 2.35 | 8.75 | met, extracted core | CI, 8e77abf |
+| untrimmed output offset, standard deviation over 20 samples (mV) | 2.74 | 5.50 | 0.75 | missed at ss_cold, listed, extracted core | CI, 8e77abf |
+| OUT's mean shift under 0.8 Vpp, worse HPF setting (mV) | -34.7 | -40.0 | -26.7 | missed, listed, SPICE of one stack | CI, 8e77abf |
+| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed, SPICE | CI, 8e77abf |
+| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.031 | 0.29 | missed, listed, SPICE | CI, 8e77abf |
+| startup, bias within 5% of final after the supply ramp (us) | 14.6 | 40 | 14.4 | met, extracted core | CI, 8e77abf |
+| enable_settle, the same after EN rises with the supplies up (us) | 5 | 28 | 4 | met, extracted core | CI, 8e77abf |
+| whole circuit in a transient at 1 kHz (dB), half period from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | CI, 8e77abf |
+| supply current in that run (uA) | 7.58 | 5.86 | 10.35 | met at tt (the row's corner), extracted core | CI, 8e77abf |
 
 Wired into the amplifier by runs/stack_wired.patch, outside CI, the stack met at tt the high-pass corners (0.106 Hz with HPF = 0 and 0.542 Hz with HPF = 1), the loop's margin with the fast path on, noise at both settings and the three settle-baseline cases (0.96 to 1.34 mV), and brought the offset's spread at ss_cold to 0.73 mV; 4 of 20 ss_cold mismatch samples still found no operating point, and neither did the noise analysis at ff_hot (Runs outside CI, The bias-set stack in the amplifier). It stays out of the amplifier until those points converge, so HPF is not connected. The startup figure at ss_cold is 40 us with the longer sequence, against 15 us in version 1.
 
@@ -104,7 +106,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 8202 s (137 minutes) for commit bf8527e, both configurations and the planted faults included, as .ci/run measured and printed it, against 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks. Of that run, the spec check of the whole amplifier took 5640 s, with the settle bench's 20 mismatch samples at tt the last to finish, and the four planted faults 2443 s, most of it the start-up fault, whose bench runs at every corner with the start-up leg cut. The rest of this paragraph is version 1's. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 5221 s (87 minutes) for commit 8e77abf, both configurations and the planted faults included, as .ci/run measured and printed it, against 8202 s for bf8527e, which the hosting stopped at its limit of 7200 s, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). Of that run, the spec check of the whole amplifier took 3797 s and the four planted faults 1246 s, most of it the start-up fault's supply-ramp run at each corner, two corners at a time. The spec check's runs took about 26,600 s of wall time between them (file times of each run folder), nearly all of it transients of the whole circuit with CLK running: the function bench 6,200 s (1,900 to 2,200 s a corner), the settle bench 5,500 s (live = 2 about 1,200 s a corner), the startup bench 4,100 s, the ac bench's 63 runs 3,800 s and the step bench 2,600 s, against 310 s for the 20 samples of settle_mc. The settle bench's runs started last, about 40 minutes in, and its last run ended the spec check with one core busy. The rest of this paragraph is version 1's. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
 
 ## Layout of the tree
 

@@ -55,6 +55,7 @@ Note that settle stores whatever the electrodes carry when it opens, and the OTA
 The figures come from three kinds of run, named in the last column:
 
 - CI: `.ci/run` on a fresh clone of commit 0c822ad with an empty HOME (`signoff run` on signoff/rudbioamp.toml and signoff/core.toml, 1125 s on 8 cores).
+- CI2: `.ci/run` on a fresh clone of commit 8e77abf with an empty HOME (5221 s on 8 cores), with this version's control logic and its longer settle sequence; the rows that name it changed with that sequence.
 - D1: `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` on commit f5f9531, whose circuits are those of 0c822ad. Supply rejection then had a bench of its own with no row, which CI left out. The cmrr bench now drives the supply in a third run and prints the same figures to the last digit at the three corners (`signoff sim signoff/rudbioamp.toml cmrr --corner tt,ss_cold,ff_hot --samples 0 -j 3`), so CI prints them too.
 - D2: the step bench with 10 mismatch samples a corner, named under the tester procedure.
 
@@ -64,7 +65,7 @@ The figures come from three kinds of run, named in the last column:
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain | 1 kHz, .ac | 26.000 dB | 25.998 dB | 26.008 dB | 25.7 to 26.3 dB | extracted | CI |
 | Closed-loop gain, mismatch | 1 kHz, 20 samples | 25.997 to 26.004 dB | 25.995 to 26.002 dB | 26.005 to 26.012 dB | 25.7 to 26.3 dB | extracted | CI |
-| Gain in a transient | 1 kHz, CLK running, sine fit | 26.001 dB | 25.998 dB | 26.016 dB | 25.7 to 26.3 dB | extracted | CI |
+| Gain in a transient | 1 kHz, CLK running, sine fit over half a period after the settle sequence | 26.001 dB | 25.998 dB | 26.016 dB | 25.7 to 26.3 dB | extracted | CI2 |
 | THD | 0.8 Vpp at OUT, 1 kHz, 4 pF | -88.1 dB | -87.9 dB | -93.1 dB | -60 dB or less | extracted | CI |
 | THD (stretch) | 0.4 Vpp, 1 kHz, 4 pF | -94.6 dB | -93.6 dB | -101.1 dB | -70 dB or less | extracted | CI |
 | Input-referred noise | 1 Hz to 5 kHz, .noise | 6.73 uVrms | 7.02 uVrms | 6.60 uVrms | 8 uVrms or less | extracted | CI |
@@ -73,8 +74,9 @@ The figures come from three kinds of run, named in the last column:
 | Loop phase margin | closed loop, 4 pF | 74.4 deg | 76.1 deg | 72.4 deg | 60 deg or more | extracted | CI |
 | Loop crossover | 1 pF / 4 pF | 117.9 / 111.8 kHz | 88.0 / 84.0 kHz | 157.9 / 148.1 kHz | none | extracted | CI |
 | Test step settling | 100 mV on TSTEP, to 0.1%, worse edge | 7.68 us | 12.11 us | 5.47 us | 20 us or less | extracted | CI |
-| Start-up | bias within 5% of final after a 10 us supply ramp | 14.6 us | 15.0 us | 14.4 us | 50 us or less | extracted | CI |
-| Supply current | CLK at 1 MHz, 1 kHz signal | 7.44 uA | 5.74 uA | 10.14 uA | 45 uA or less at tt | extracted | CI |
+| Start-up | bias within 5% of final after a 10 us supply ramp | 14.6 us | 40 us | 14.4 us | 50 us or less | extracted | CI2 |
+| Start-up after EN (project's own) | the same after EN rises, supplies up | 5 us | 28 us | 4 us | 50 us or less | extracted | CI2 |
+| Supply current | CLK at 1 MHz, 1 kHz signal | 7.58 uA | 5.86 uA | 10.35 uA | 45 uA or less at tt | extracted | CI2 |
 | High-pass corner | -3 dB below mid-band | 0.80 mHz | 1.75 mHz (gmin sets it) | 91.9 mHz | none | extracted | CI |
 | Low-pass corner | -3 dB above mid-band, 4 pF | 157.0 kHz | 113.4 kHz | 216.5 kHz | none | extracted | CI |
 | Supply rejection | VDD to OUT against the gain, 50 Hz | 109.4 dB | 87.9 dB | 91.1 dB | none | extracted | D1 |

@@ -171,4 +171,5 @@ Not fixed in the amplifier: with the bias-set stack wired in (outside CI) the sp
 ## CI over its time limit
 The CI run that the project's hosting made on bf8527e was stopped at its limit of 7200 s, inside the spec check; on this machine the same commit's CI had taken 8202 s. The spec check's CPU time was about 42,000 s, almost all of it transients of the whole circuit with CLK running at 2.7 to 4 CPU-seconds for each microsecond simulated: the settle bench 20,300 s (12,000 s of it the 20 mismatch samples, and 1,600 s a plain run at each corner that repeated live = 0), the function bench 9,200 s (1.14 ms at each corner), the ac bench's 63 runs 3,600 s, the startup bench 3,400 s and the step bench 2,200 s. The planted start-up fault ran both start-up transients at every corner, two corners at a time, and took 2,442 s alone. Each clock edge costs about 90 time points at trtol 1 in rudbio_ctrl's 927 transistors (Clocked benches and the settle sequence, The mismatch samples without the flip-flops).
 Fix: the mismatch samples run the settle_mc bench, which drives the analog part through the logic's own output gates on the RTL's schedule (13 s a sample against about 600 s, the same baseline to 0.0001 mV at tt); the quiet case is read from the first sequence of live = 2 rather than simulated twice more at each corner; the function bench fits half a period of its 1 kHz sine (640 us, the same gain to 0.0005 dB on the runs of bf8527e); and the startup bench's EN run is a case of its own with its own row, so the start-up fault runs only the supply ramp.
+CI on 8e77abf, which has these, took 5221 s on this machine, the spec check 3797 s and the faults 1246 s.
 Not fixed: the 30 minutes that the architecture asks for CI (open item ci-wall-time).
