@@ -162,7 +162,8 @@ Fix, with the stack in the amplifier: the noise bench added each stack's 4kT G f
 ## The stacks pump OUT's mean under a full-scale swing
 The pumping bench sweeps one stack from VCM to either side and finds the mean shift that brings its current, averaged over a 0.8 Vpp sine, to zero. OUT's mean moves by 34.7, 40.0 and 26.7 mV at tt, ss_cold and ff_hot, always downwards, where the architecture's risk list allows 10 mV. Each element conducts more when its middle is high, because the gate follower's Vgs, which is the element's Vsg, grows by about 14 mV from the low end of the swing to the high end. About half of that is the sink, whose current rises with its drain voltage (28% from 0.1 to 0.9 V at L = 1, 22% at L = 4, alone with a fixed gate), and half the follower's own Vgs, which rises 8 mV at a fixed current as its drain-source voltage shrinks.
 Tried, at tt, on the element only (the replica unchanged, so G moved to 0.85 and 0.32 pS): the follower at L = 2 left 31.4 mV, and the sink at L = 4 left 30.6 mV. A cascode on the sink does not fit, because the low end of the swing leaves the sink's drain about 0.1 V above VSS at ss_cold.
-Not fixed: the pumping row stays listed.
+Third attempt, at tt, both together on the element only (followers XFS and XFF at L = 2, sinks XSS and XSF at L = 4, the replica unchanged), run in a scratch worktree of fb0b89f with `signoff sim signoff/rudbioamp.toml pumping feedback_stack --corner tt --samples 0 -j 2`: 27.0 mV with HPF = 0 and 24.8 mV with HPF = 1, while G fell to 0.40 pS (HPF = 0) and 1.82 pS (HPF = 1) and the fast path to 58.8 nS, because the replica no longer matches the element. Each change takes off about its share of the 14 mV, and lengths alone leave about three quarters of the shift: the follower's Vgs must be made independent of the swing (a sink whose drain-source voltage does not follow the element's middle, or a follower whose current does not), which is a change to the element and hp_bias's replica that needs its own review.
+Not fixed: the pumping row stays listed, with 26.7 to 40.0 mV as built and 27.0 mV at tt as the best of the three attempts.
 
 ## Output offset spread at ss_cold over its limit
 The CI run on d93f089 read a standard deviation of 5.50 mV for OUT's offset at ss_cold over 20 mismatch samples, against 5 mV (version 1 read 4.70 mV, with other mismatch draws before the control logic grew). At ss_cold the ac bench needs gmin at 1e-13 S, and the junction-leakage pseudo-resistors then conduct less than gmin across the summing nodes' switch junctions, so the OTA's offset reaches OUT ten to fifteen times (7.4 mV for 0.50 mV between the summing nodes in sample 2).
