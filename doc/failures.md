@@ -174,3 +174,7 @@ The CI run that the project's hosting made on bf8527e was stopped at its limit o
 Fix: the mismatch samples run the settle_mc bench, which drives the analog part through the logic's own output gates on the RTL's schedule (13 s a sample against about 600 s, the same baseline to 0.0001 mV at tt); the quiet case is read from the first sequence of live = 2 rather than simulated twice more at each corner; the function bench fits half a period of its 1 kHz sine (640 us, the same gain to 0.0005 dB on the runs of bf8527e); and the startup bench's EN run is a case of its own with its own row, so the start-up fault runs only the supply ramp.
 CI on 8e77abf, which has these, took 5221 s on this machine, the spec check 3797 s and the faults 1246 s.
 Not fixed: the 30 minutes that the architecture asks for CI (open item ci-wall-time).
+
+## The EN run's reference point with EN low
+When the startup bench's EN run became a case of its own (ramp = 0), its operating point was solved with its own sources, which hold EN low at time 0, so the reference was the disabled state: en_settle_us read 128 us at tt where the joint run had read 5 us. A first fix solved the point with `alterparam ramp=1` and a reset, but the reset evaluated the deck's `.csparam ramp_case` again from the altered ramp, and the run went on as the supply-ramp case.
+Fix: the case is kept in a control variable (enable_run) before the reset, and the transient of the EN run follows `alterparam ramp=0` and a reset, as the joint run did; at tt it then read 5 us and a clock share of 0.5471 uA, the joint run's figures.
