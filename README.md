@@ -106,7 +106,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 5221 s (87 minutes) for commit 8e77abf, both configurations and the planted faults included, as .ci/run measured and printed it, against 8202 s for bf8527e, which the hosting stopped at its limit of 7200 s, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). Of that run, the spec check of the whole amplifier took 3797 s and the four planted faults 1246 s, most of it the start-up fault's supply-ramp run at each corner, two corners at a time. The spec check's runs took about 26,600 s of wall time between them (file times of each run folder), nearly all of it transients of the whole circuit with CLK running: the function bench 6,200 s (1,900 to 2,200 s a corner), the settle bench 5,500 s (live = 2 about 1,200 s a corner), the startup bench 4,100 s, the ac bench's 63 runs 3,800 s and the step bench 2,600 s, against 310 s for the 20 samples of settle_mc. The settle bench's runs started last, about 40 minutes in, and its last run ended the spec check with one core busy. The rest of this paragraph is version 1's. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 5221 s (87 minutes) for commit 8e77abf, and 4747 s (79 minutes; spec check 3451 s, faults 1125 s) for e018e70, whose changes after it are documents and open items only, both configurations and the planted faults included, as .ci/run measured and printed it, against 8202 s for bf8527e, which the hosting stopped at its limit of 7200 s, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). Of that run, the spec check of the whole amplifier took 3797 s and the four planted faults 1246 s, most of it the start-up fault's supply-ramp run at each corner, two corners at a time. The spec check's runs took about 26,600 s of wall time between them (file times of each run folder), nearly all of it transients of the whole circuit with CLK running: the function bench 6,200 s (1,900 to 2,200 s a corner), the settle bench 5,500 s (live = 2 about 1,200 s a corner), the startup bench 4,100 s, the ac bench's 63 runs 3,800 s and the step bench 2,600 s, against 310 s for the 20 samples of settle_mc. The settle bench's runs started last, about 40 minutes in, and its last run ended the spec check with one core busy. The rest of this paragraph is version 1's. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
 
 ## Layout of the tree
 
