@@ -20,8 +20,8 @@ Ren en_src en 1k
 Rclamp vss clamp 1k
 
 * PSEUDO-RESISTORS
-XRP sump vcm pseudo_res
-XRN sumn out pseudo_res
+XRP sump vcm vss pseudo_res
+XRN sumn out vss pseudo_res
 
 * INJECTION
 * The first run drives the series source, the second the shunt current source.

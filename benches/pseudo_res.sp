@@ -8,7 +8,7 @@ pseudo-resistor block bench
 
 * DC INSTANCE
 vdc dc_top 0 dc 0 ac 1
-xdc dc_top 0 pseudo_res
+xdc dc_top 0 0 pseudo_res
 
 * TRANSIENT INSTANCE
 * Current sources into 1 kohm stand in for the voltage sources, so the DC sweep has no other branch
@@ -19,7 +19,7 @@ iout_sin 0 out dc 0 sin(0 0.4m 1k 1m)
 rout out 0 1k
 ivcm 0 vcm dc 0 pwl(0 0 0.5m 0.8m)
 rvcm vcm 0 1k
-xtran out sum pseudo_res
+xtran out sum 0 pseudo_res
 cfb sum vcm 1p
 
 .control

@@ -6,8 +6,8 @@
 .subckt rudbioamp_open vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast ota_out out
 * ANALOG
 XCORE vdd vss en inp inn vcm ct_b sump sumn ota_out out settle_out vbp core
-XRP sump vcm pseudo_res
-XRN sumn out pseudo_res
+XRP sump vcm vss pseudo_res
+XRN sumn out vss pseudo_res
 XSW vdd vss vcm inp inn tstep ct_b sump sumn out park inject hold settle settle_out switches
 
 * WIRE LOADS
