@@ -1,6 +1,5 @@
 rudbioamp core loop gain at the output, Tian double injection
 .include ../cells/core.spice
-.include ../cells/pseudo_res.spice
 .param vdd=1.8 vcm=0.8 cload=4p select=0
 
 * SUPPLIES
@@ -19,9 +18,14 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 Rclamp vss clamp 1k
 
-* PSEUDO-RESISTORS
-XRP sump vcm vss pseudo_res
-XRN sumn out vss pseudo_res
+* FEEDBACK STACKS
+* Each stack is its resistance at tt with HPF = 0, 1.4 Tohm (1/0.71 pS, feedback_stack bench). At the
+* crossover, near 100 kHz, its admittance is a millionth of Cf's, so the loop does not see it, and
+* the stacks' own DC points, which need the amplifier's settled start, are left to the whole
+* amplifier's loop bench.
+RRP sump vcm 1.4T
+RRN sumn out 1.4T
+.nodeset v(sump)=0.8 v(sumn)=0.8 v(out)=0.8
 
 * INJECTION
 * The first run drives the series source, the second the shunt current source.
@@ -62,9 +66,9 @@ option gmin=$op_gmin_value
 option klu
 
 * LOOP GAIN
-* Each ac run solves its own point after the reset, so the pseudo-resistor voltages are read back
-* from their devices and the run is repeated with a larger gmin while they are off. The series
-* run's voltages are kept before the shunt run replaces the circuit's source.
+* Each ac run follows an op from the same state, whose point is checked and solved again with a
+* larger gmin while it is off; with the stacks as resistors the ac analysis then finds the same
+* point. The series run's voltages are kept before the shunt run replaces the circuit's source.
 set loop_good = 1
 if $op_good = 0
   echo "operating point: over 10 mV from VCM or 1 mV between the summing nodes, so no figure is printed"
@@ -81,7 +85,7 @@ else
       option gmin=$op_gmin_value
     end
     set point_gmin_value = $op_gmin_value
-    ac dec 50 100 100meg
+    op
     .include core_point_error.inc
     while point_error > 10
       if $point_gmin_value >= 0.99e-12
@@ -90,13 +94,15 @@ else
       let point_next = $point_gmin_value*10
       set point_gmin_value = "$&point_next"
       option gmin=$point_gmin_value
-      ac dec 50 100 100meg
+      op
       .include core_point_error.inc
     end
+    set point_error_mv = "$&point_error"
+    ac dec 50 100 100meg
     let point_fs = floor($point_gmin_value*1e15 + 0.5)
-    echo "{$point_name}_op_error_mv = $&point_error"
+    echo "{$point_name}_op_error_mv = $point_error_mv"
     echo "{$point_name}_gmin_fs = $&point_fs"
-    if point_error > 10
+    if $point_error_mv > 10
       set loop_good = 0
     end
   end

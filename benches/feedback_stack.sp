@@ -19,7 +19,7 @@ Ren en_src en 1k
 Vhpf hpf 0 {hpf*vdd}
 Vfast fast 0 {fast*vdd}
 Vsettle settle 0 0
-XH vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn hp_bias
+XH vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn vwt hp_bias
 
 * STACK UNDER TEST
 * One end on VCM, the other on a source a few millivolts away. The stack's current is copied into
@@ -27,7 +27,7 @@ XH vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn hp_bias
 Vtest test_src 0 {vcm} ac 1
 Vsense test test_src 0
 Hsense sensed 0 Vsense 1
-XS vcm test vdd vss vbn vbf son fon vwn feedback_stack
+XS vcm test vdd vss vbn vbf son fon vwt feedback_stack
 
 .include stack_start.inc
 

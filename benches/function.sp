@@ -1,6 +1,6 @@
 rudbioamp whole-circuit transient at 1 kHz
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 hpf=0 offset=0.3 amplitude=10m
+.param vdd=1.8 vcm=0.8 hpf=0 offset=0.3 amplitude=10m held=0
 * The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
 .param tmax=20n
 .csparam tmax_s={tmax}
@@ -18,18 +18,22 @@ Rcm vcm_src vcm 10k
 * at tt, ss_cold and ff_hot it gave the gain of the whole period from 140 us within 0.0005 dB (the
 * CI run on bf8527e, refitted). That run took 2.7 CPU-seconds per simulated microsecond (3100 s for
 * 1.14 ms at tt), so the second half period cost about 22 minutes of CPU time a corner.
-Vinp inp_src 0 sin({vcm+offset} {amplitude} 1k 130u)
+Vinp inp_src 0 sin({vcm+offset} {amplitude*(1-held)} 1k 130u)
 Vinn inn_src 0 {vcm}
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
 * PINS
-Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd*(1-held)})
 Rrst rst_src rst_n 1k
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+* With held = 1 the clock's period is a second, because every edge of a pulse source is a
+* breakpoint, even at zero amplitude, and the settled start's transient runs 30 s.
+Vclk clk_src 0 pulse(0 {vdd*(1-held)} 0.5u 1n 1n 499n {1u+held})
 Rclk clk_src clk 1k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+Vhold en_src en_hold pwl(0 {vdd*held} 100u {vdd*held} 100.1u 0)
+Renl en_hold en_logic 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
 Vhpf hpf_src 0 {hpf*vdd}
@@ -42,9 +46,12 @@ Rts ts_src tstep 1k
 * LOAD
 Cload out vss 4p
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
+.include held_dut.inc
+.include op_start.inc
 
 .control
+set settled_time = 0.5
+.include settled_start.inc
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"

@@ -1,6 +1,6 @@
 rudbioamp loop gain at the output, Tian double injection
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 hpf=0 cload=4p select=0
+.param vdd=1.8 vcm=0.8 hpf=0 cload=4p select=0 held=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -15,20 +15,20 @@ Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
 * PINS
-Vrst rst_src 0 0
-Rrst rst_src rst_n 1k
-Vclk clk_src 0 0
-Rclk clk_src clk 1k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
-Vmode mode_src 0 0
-Rmode mode_src mode 1k
 Vhpf hpf_src 0 {hpf*vdd}
 Rhpf hpf_src hpf 1k
-Vsp sp_src 0 0
-Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
+
+* THE FLIP-FLOPS' OUTPUTS
+* The logic in reset gives the normal state; held = 1 gives the hard settle, released at 100 us,
+* for the settled start.
+.param release=100u
+Vsq settle_q 0 pwl(0 {held*vdd} {release} {held*vdd} {release+0.1n} 0)
+Vsoq settle_out_q 0 pwl(0 {held*vdd} {release+1u} {held*vdd} {release+1u+0.1n} 0)
+Vfq fast_q 0 0
 
 * INJECTION
 * The first run drives the series source, the second the shunt current source.
@@ -38,15 +38,12 @@ Iinject vss out dc 0 ac {select}
 * LOAD
 Cload out vss {cload}
 
-* The wrapper is rudbioamp with the loop open: the same instance paths as in the other benches,
-* and the same control logic.
-.subckt loop_dut vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out
-XOPEN vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast ota_out out rudbioamp_open
-XCTRL clk rst_n en mode settle_pin park inject hold settle settle_out fast vdd vss rudbio_ctrl
-.ends
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin ota_out out loop_dut
+.include ctrl_gates.inc
+XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q ota_out out ctrl_gates_dut
+.include op_start.inc
 
 .control
+.include settled_start.inc
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"

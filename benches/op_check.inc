@@ -1,29 +1,26 @@
 * OPERATING POINT CHECK
-* A point counts when sump, sumn, OUT and both pseudo-resistor midpoints are within 20 mV of VCM and
-* sump is within 5 mV of sumn. The gain needs far less: its loop-gain share is at most 0.1 dB at
-* 1 kHz (loop gain 84 at ss_cold), and a point error would have to cut the loop gain by over a fifth
-* to use a tenth of the gain's 0.3 dB margin. At tt the points at gmin 1e-15 and 1e-12 S are 1 to
-* 3 mV apart and give the same gain to 0.0001 dB. The bound is set instead between the true points
-* and the false ones. True points reach 14 mV in the ss_cold mismatch samples, where the OTA's
-* offset reaches OUT through the pseudo-resistors' DC gain, and ngspice cannot place these nodes
-* much better: at tt two starting guesses gave points 3 mV apart, both converged. Points that Newton
-* declared converged but are not solutions had midpoints 45 mV off, at ff and at ss, both at 0 C.
-* The OTA holds its inputs within its offset, under 2 mV in every mismatch sample (the settle
-* baseline stores it 26 times and stays under 42 mV), so a larger difference also marks a false
-* point.
+* A point counts when sump, sumn, OUT and both feedback stacks' midpoints are within 20 mV of VCM
+* and sump is within 5 mV of sumn. The gain needs far less: its loop-gain share is at most 0.1 dB at
+* 1 kHz (loop gain 84 at ss_cold), so the bound is there to reject the false points that ngspice's
+* transient fallback can leave near VCM, not to judge the circuit. The OTA holds its inputs within
+* its offset, under 2 mV in every mismatch sample, so a larger difference between the summing nodes
+* also marks a false point.
 *
-* At 0 C ngspice's Newton iteration does not converge with gmin at 1e-15 S: a single stack of four
-* pseudo-resistor elements between two sources already fails there at ss. Its transient fallback
-* then leaves the slow nodes unsettled. The point is solved again with gmin ten times larger, up
-* to 1e-12 S, which stays for the analyses that follow, and the run prints it (op_gmin_fs). Each
-* attempt starts from a reset circuit: after a failed attempt, op at ss and 0 C missed at 1e-13 S
-* the point that it finds there from a fresh start.
-* The transient fallback is cut to 20 ns, so a point that Newton did not reach stays far from VCM
-* and fails the check, instead of passing half settled.
-* That fallback runs with trapezoidal integration: with the deck's Gear method a short transient
-* from a cold start can stop on a too-small time step, which is an error that voids the run. The
-* reset below gives the analyses the deck's own method back.
-optran 1 1 1 10n 20n 0
+* From the settled start's nodesets op converges at the deck's gmin. Where it does not, the point is
+* solved again by the other route and then with gmin ten times larger, up to 1e-12 S, which stays
+* for the analyses that follow, and the run prints it (op_gmin_fs). Each attempt starts from a reset
+* circuit. The transient fallback is cut to 20 ns, so a point that Newton did not reach stays far
+* from VCM and fails the check instead of passing half settled. It runs with trapezoidal
+* integration, because with the deck's Gear method a short transient from a cold start can stop on
+* a too-small time step, which voids the run. The reset below gives the analyses the deck's own
+* method back.
+*
+* ROUTES
+* Each gmin is tried twice: first with ngspice's first Newton pass ahead of gmin and source stepping
+* (op_route 1, optran's first flag), then without it (op_route 0), before gmin is raised. A reset
+* gives optran's flags their defaults back, so they are given again after every reset.
+set op_route = 1
+optran $op_route 1 1 10n 20n 0
 option method=trap
 set op_limit_mv = 20
 set op_diff_limit_mv = 5
@@ -31,12 +28,18 @@ set op_gmin_value = $gmin
 op
 .include op_error.inc
 while $op_good = 0
-  if $op_gmin_value >= 0.99e-12
-    break
+  if $op_route = 1
+    set op_route = 0
+  else
+    if $op_gmin_value >= 0.99e-12
+      break
+    end
+    let op_next = $op_gmin_value*10
+    set op_gmin_value = "$&op_next"
+    set op_route = 1
   end
-  let op_next = $op_gmin_value*10
-  set op_gmin_value = "$&op_next"
   reset
+  optran $op_route 1 1 10n 20n 0
   option method=trap
   option gmin=$op_gmin_value
   op
@@ -50,10 +53,12 @@ echo "op_gmin_fs = $op_gmin"
 
 * An analysis that starts from a converged point can still fall back to the transient operating
 * point, so the circuit is reset and each analysis solves its point from the start, as op did.
-* KLU solves the same matrices as SPARSE and takes about a fifth less time on the clocked decks,
-* whose control logic is 660 transistors. ngspice's noise analysis refuses KLU, so the noise
-* bench sets op_sparse before it includes this file. A bench that resets again sets KLU again.
+* KLU takes about a fifth less time than SPARSE on the clocked decks, whose control logic is 660
+* transistors. The noise analysis refuses KLU, and at ss_cold KLU missed analysis points that
+* SPARSE found from the same start, so the benches with those analyses set op_sparse first. A bench
+* that resets again sets KLU again.
 reset
+optran $op_route 1 1 10n 20n 0
 option gmin=$op_gmin_value
 if $?op_sparse
 else

@@ -1,10 +1,13 @@
 * ANALYSIS WITH ITS OWN POINT CHECKED
 * Every ac and noise analysis solves its operating point again, and on this circuit that can fail
 * where op converged and fall back to ngspice's transient point. The point that the analysis used
-* is checked as op's was, and the analysis runs again with gmin ten times larger until it passes.
-* Each retry starts from a reset circuit, as the first attempt did, so that nothing of a failed
-* attempt carries over.
+* is checked as op's was, and the analysis runs again by op's other route (see op_check.inc) and
+* then with gmin ten times larger until it passes.
+* Each retry starts from a reset circuit, as the first attempt did, so that as little as possible
+* of a failed attempt carries over.
 set point_gmin_value = $op_gmin_value
+set point_route = $op_route
+set point_other = 0
 if $?point_gmin_max
 else
   set point_gmin_max = 1e-12
@@ -16,12 +19,21 @@ else
 end
 .include point_check.inc
 while $point_good = 0
-  if $point_gmin_value >= 0.99*$point_gmin_max
-    break
+  if $point_other = 0
+    let point_flip = 1 - $point_route
+    set point_route = "$&point_flip"
+    set point_other = 1
+  else
+    if $point_gmin_value >= 0.99*$point_gmin_max
+      break
+    end
+    let point_next = $point_gmin_value*10
+    set point_gmin_value = "$&point_next"
+    set point_route = $op_route
+    set point_other = 0
   end
-  let point_next = $point_gmin_value*10
-  set point_gmin_value = "$&point_next"
   reset
+  optran $point_route 1 1 10n 20n 0
   option gmin=$point_gmin_value
   if $?op_sparse
   else

@@ -19,7 +19,7 @@ Ren en_src en 1k
 Vhpf hpf 0 {hpf*vdd}
 Vfast fast 0 {fast*vdd}
 Vsettle settle 0 0
-XH vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn hp_bias
+XH vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn vwt hp_bias
 
 * STACK UNDER TEST
 * One end sits on VCM like the summing node and the other takes OUT's swing, as the stack from sumn
@@ -27,7 +27,7 @@ XH vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn hp_bias
 Vtest test_vcm 0 {vcm}
 Vup test_up test_vcm 0
 Vdown test_up test 0
-XS vcm test vdd vss vbn vbf son fon vwn feedback_stack
+XS vcm test vdd vss vbn vbf son fon vwt feedback_stack
 
 .include stack_start.inc
 

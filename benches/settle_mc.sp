@@ -1,6 +1,6 @@
 rudbioamp quiet settle sequence for mismatch samples, logic's output gates on the RTL's schedule
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 hpf=0
+.param vdd=1.8 vcm=0.8 hpf=0 held=0
 * The same step limit and truncation tolerance as the settle bench, so that the two differ only in
 * what drives the control nets.
 .param tmax=20n
@@ -54,17 +54,20 @@ Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
 
 * THE FLIP-FLOPS' OUTPUTS
-Vsq settle_q 0 pwl(0 0 {on_at} 0 {on_at+tr} {vdd} {off_at} {vdd} {off_at+tr} 0)
-Vsoq settle_out_q 0 pwl(0 0 {on_at} 0 {on_at+tr} {vdd} {out_off_at} {vdd} {out_off_at+tr} 0)
+* held = 1 holds both from time 0 to 3 us for the settled start, which then runs this schedule.
+Vsq settle_q 0 pwl(0 {held*vdd} 3u {held*vdd} {3u+tr} 0 {on_at} 0 {on_at+tr} {vdd} {off_at} {vdd} {off_at+tr} 0)
+Vsoq settle_out_q 0 pwl(0 {held*vdd} 3u {held*vdd} {3u+tr} 0 {on_at} 0 {on_at+tr} {vdd} {out_off_at} {vdd} {out_off_at+tr} 0)
 Vfq fast_q 0 pwl(0 0 {off_at} 0 {off_at+tr} {vdd} {fast_off_at} {vdd} {fast_off_at+tr} 0)
 
 * LOAD
 Cload out vss 4p
 
 .include ctrl_gates.inc
-XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q out ctrl_gates_dut
+XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q out out ctrl_gates_dut
+.include op_start.inc
 
 .control
+.include settled_start.inc
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"

@@ -14,7 +14,7 @@ Rcm vcm_src vcm 10k
 XB vdd vss en vbp bias_ref
 Ven en_src 0 {vdd}
 Ren en_src en 1k
-XH vdd vss vcm vbp en vss vss vss vbn vbf son fon vwn hp_bias
+XH vdd vss vcm vbp en vss vss vss vbn vbf son fon vwn vwt hp_bias
 
 * STACK UNDER TEST
 * The followers' sinks and the fast path are held off and both gate lines pulled to VDD, while the
@@ -27,7 +27,7 @@ Vsense test test_src 0
 Vfar vcm far 0
 Rsink vss sink_off 1k
 Rgate vss gate_off 1k
-XS far test vdd vss sink_off sink_off gate_off gate_off vwn feedback_stack
+XS far test vdd vss sink_off sink_off gate_off gate_off vwt feedback_stack
 
 * STARTING POINT
 * Only junctions hold the inner nodes, so each point starts at VCM.

@@ -1,6 +1,6 @@
 rudbioamp power-up and enable
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 hpf=0 ramp=1
+.param vdd=1.8 vcm=0.8 hpf=0 ramp=1 held=0
 .csparam ramp_case={ramp}
 * The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
 .param tmax=20n
@@ -25,12 +25,16 @@ Rinn vcm_src inn 1k
 * its rising edge at 10.5 us, after the ramp and while RST_N still holds the logic, with the same
 * phase as in the other benches. A clock made by a behavioural source that follows VDD gives
 * ngspice no breakpoints at its edges, and ran the bench ten times slower.
-Vclock clk_src 0 pulse(0 {vdd} 10.5u 1n 1n 499n 1u)
+* With held = 1 the clock's period is a second, because every edge of a pulse source is a
+* breakpoint, even at zero amplitude, and the settled start's transient runs 30 s.
+Vclock clk_src 0 pulse(0 {vdd*(1-held)} 10.5u 1n 1n 499n {1u+held})
 Benable enable 0 v = v(vdd_src) * (ramp > 0.5 ? 1 : (time > 40u ? 1 : 0))
-Breset reset 0 v = v(vdd_src) * (time > 12u ? 1 : 0)
+Breset reset 0 v = v(vdd_src) * (time > 12u ? 1 - held : 0)
 Rclk clk_src clk 1k
 Rrst reset rst_n 1k
 Ren enable en 1k
+Benl en_hold 0 v = v(enable) * (time > 100u ? 1 : 1 - held)
+Renl en_hold en_logic 1k
 Rmode vss mode 1k
 Rhpf vss hpf 1k
 Rsp vss settle_pin 1k
@@ -39,9 +43,12 @@ Rts vcm_src tstep 1k
 * LOAD
 Cload out vss 4p
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
+.include held_dut.inc
+.include op_start.inc
 
 .control
+set settled_time = 0.5
+.include settled_start.inc
 * operating point of the normal state, with every source at its final value: the EN run's own
 * sources hold EN low at time 0, so its reference point is found with ramp = 1. The case is kept in
 * a variable, because the reset sets ramp_case again from the altered ramp.

@@ -1,6 +1,6 @@
 rudbioamp test-mode step, tester procedure
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 hpf=0 cload=4p
+.param vdd=1.8 vcm=0.8 hpf=0 cload=4p held=0
 * The clocked benches' step limit; the timing reference of runs/timing_reference.toml sets 1 ns.
 .param tmax=20n
 .csparam tmax_s={tmax}
@@ -21,12 +21,16 @@ Rinn inn vcm_src 10G
 * with the sequence that follows reset release. As the tester does, TSTEP waits for the whole
 * sequence: it steps at 140 us, 13.5 us after the fast phase ends at 126.5 us, so that neither the
 * release of OUT nor the end of the fast phase lands on a reading.
-Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
+Vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd*(1-held)})
 Rrst rst_src rst_n 1k
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+* With held = 1 the clock's period is a second, because every edge of a pulse source is a
+* breakpoint, even at zero amplitude, and the settled start's transient runs 30 s.
+Vclk clk_src 0 pulse(0 {vdd*(1-held)} 0.5u 1n 1n 499n {1u+held})
 Rclk clk_src clk 1k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+Vhold en_src en_hold pwl(0 {vdd*held} 100u {vdd*held} 100.1u 0)
+Renl en_hold en_logic 1k
 Vmode mode_src 0 {vdd}
 Rmode mode_src mode 1k
 Vhpf hpf_src 0 {hpf*vdd}
@@ -39,9 +43,12 @@ Rts ts_src tstep 1k
 * LOAD
 Cload out vss {cload}
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
+.include held_dut.inc
+.include op_start.inc
 
 .control
+set settled_time = 0.5
+.include settled_start.inc
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"

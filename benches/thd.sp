@@ -1,6 +1,6 @@
 rudbioamp harmonic distortion at 1 kHz
 .include ../cells/rudbioamp.spice
-.param vdd=1.8 vcm=0.8 hpf=0 vout_pp=0.8 cload=4p
+.param vdd=1.8 vcm=0.8 hpf=0 vout_pp=0.8 cload=4p held=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -9,8 +9,8 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 10k
 
 * ELECTRODES
-Vinp inp_src 0 sin({vcm} {vout_pp/80} 1k)
-Vinn inn_src 0 sin({vcm} {-vout_pp/80} 1k)
+Vinp inp_src 0 sin({vcm} {vout_pp/80*(1-held)} 1k)
+Vinn inn_src 0 sin({vcm} {-vout_pp/80*(1-held)} 1k)
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
@@ -22,6 +22,8 @@ Vclk clk_src 0 0
 Rclk clk_src clk 1k
 Ven en_src 0 {vdd}
 Ren en_src en 1k
+Vhold en_src en_hold pwl(0 {vdd*held} 100u {vdd*held} 100.1u 0)
+Renl en_hold en_logic 1k
 Vmode mode_src 0 0
 Rmode mode_src mode 1k
 Vhpf hpf_src 0 {hpf*vdd}
@@ -34,15 +36,21 @@ Rts ts_src tstep 1k
 * LOAD
 Cload out vss {cload}
 
-XDUT vdd vss inp inn vcm tstep en mode clk rst_n hpf settle_pin out rudbioamp
+.include held_dut.inc
+.include op_start.inc
 
 * LINEAR REFERENCE
 * An RC filter driven like the electrodes shows the numerical floor of this run and FFT.
-Vlin lin_src 0 sin(0 {vout_pp/2} 1k)
+Vlin lin_src 0 sin(0 {vout_pp/2*(1-held)} 1k)
 Rlin lin_src lin 100k
 Clin lin 0 100p
 
 .control
+set settled_time = 0.5
+.include settled_start.inc
+* SPARSE, not KLU: at ss_cold KLU misses the analysis's own point of the feedback stacks, which
+* SPARSE finds from the same start.
+set op_sparse
 .include op_check.inc
 if $op_good = 0
   echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
@@ -70,7 +78,6 @@ else
       set thd_gmin_value = "$&thd_next"
       reset
       option gmin=$thd_gmin_value
-      option klu
     end
   end
   let thd_fs = floor($thd_gmin_value*1e15 + 0.5)

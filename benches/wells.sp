@@ -37,7 +37,8 @@ Vfq fast_q 0 0
 Cload out vss 4p
 
 .include ctrl_gates.inc
-XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q out ctrl_gates_dut
+XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q out out ctrl_gates_dut
+.include op_start.inc
 
 .control
 * POINT AT GMIN 1E-15 S

@@ -1,4 +1,4 @@
-.subckt hp_bias vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn
+.subckt hp_bias vdd vss vcm vbp en hpf settle fast vbn vbf son fon vwn vwt
 * CONTROL
 XIEN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIEP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -22,9 +22,9 @@ XNO8 fon en_b nor2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 * TARGET CURRENTS
 * I_ref/200 from ten units against twenty in series, then a tenth of that against nine in
 * series: 25 pA at tt for HPF = 0, and four more strings for HPF = 1.
-XPT1 t1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference's PMOS unit, I_ref
-XNT1 t1 t1 vss vss hp_nfet_p10
-XNT2 t2 t1 vss vss hp_nfet_s20
+XPT1 vwt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference's PMOS unit, I_ref
+XNT1 vwt vwt vss vss hp_nfet_p10 $ I_ref diode, also the gate of every well driver's tail
+XNT2 t2 vwt vss vss hp_nfet_s20
 XPT2 t2 t2 vdd vdd hp_pfet_p10
 XPT3 es t2 vdd vdd hp_pfet_s9 $ HPF = 0
 XPT4 t4 t2 vdd vdd hp_pfet_s9
@@ -33,14 +33,14 @@ XPT6 t4 t2 vdd vdd hp_pfet_s9
 XPT7 t4 t2 vdd vdd hp_pfet_s9
 XPHPF es hpf_b t4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ HPF = 1 adds four strings
 XPTF ef vbp vdd vdd hp_lvt_s4 $ I_ref/4 for the fast path
-XPW vwn t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit of XPT2, 225 pA, for the elements' well drivers and the sinks during settle
+XPW vwn t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one unit of XPT2, 225 pA, for the sinks during settle
 XNW vwn vwn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SLOW LOOP
 * The replica is a hundred slow devices at VCM driven by ten copies of the element's follower and
 * sink. Its current is mirrored against the target on es, which integrates the difference on XCS
 * and sets every slow sink, so each element's Vsg is the one that carries the target share.
-XRFS vdd vcm grs grs hp_follower_p10
+XRFS vdd vcm grs grs hp_follower_slow_p10
 XRSS grs es vss vss hp_sink_p10
 XRPS drs grs vcm vcm hp_slow_p100
 XRDS drs drs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -157,6 +157,19 @@ XF8 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10
 XF9 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XF10 d g s b sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends hp_follower_p10
+
+.subckt hp_follower_slow_p10 d g s b
+XF1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF2 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF3 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF4 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF5 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF6 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF7 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF8 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF9 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XF10 d g s b sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1.6 ad=0.46 as=0.46 pd=3.78 ps=3.78
+.ends hp_follower_slow_p10
 
 .subckt hp_sink_p10 d g s b
 XS1 d g s b sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

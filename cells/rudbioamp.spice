@@ -1,17 +1,21 @@
 .include core.spice
-.include pseudo_res.spice
+.include hp_bias.spice
+.include feedback_stack.spice
 .include switches.spice
 .include ../build/rudbio_ctrl.spice
 
 .subckt rudbioamp_open vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast ota_out out
 * ANALOG
 XCORE vdd vss en inp inn vcm ct_b sump sumn ota_out out settle_out vbp core
-XRP sump vcm vss pseudo_res
-XRN sumn out vss pseudo_res
+* hp_bias's HPF, settle and fast inputs are tied low: the stacks run at 0.1 Hz with their fast
+* path off, and their bias does not move with the settle sequence.
+XHB vdd vss vcm vbp en vss vss vss vbn vbf son fon vwn vwt hp_bias
+XRP sump vcm vdd vss vbn vbf son fon vwt feedback_stack
+XRN sumn out vdd vss vbn vbf son fon vwt feedback_stack
 XSW vdd vss vcm inp inn tstep ct_b sump sumn out park inject hold settle settle_out switches
 
 * WIRE LOADS
-CW1 sump vss 10f $ wire load, switch and pseudo-resistor taps
+CW1 sump vss 10f $ wire load, switch and feedback stack taps
 CW2 sumn vss 10f $ wire load
 CW3 out vss 30f $ wire load, route to the ADC
 CW4 inp vss 50f $ wire load, route from the pad

@@ -184,7 +184,7 @@ The first cut met every binding row on the schematic, and a review of it asked f
 Version 2: feedback resistance set by a bias, and the settle sequence
 ---------------------------------------------------------------------
 
-The plan for version 2 was reviewed before design work (findings V1 to V5). The table gives each finding with what the design does about it and the row or run that covers it. The bias-set feedback stack (cells feedback_stack and hp_bias) is built and characterised as a block but is not yet in the amplifier, whose pseudo-resistors are still version 1's; the rows that need it in the amplifier are listed as open items.
+The plan for version 2 was reviewed before design work (findings V1 to V5). The table gives each finding with what the design does about it and the row or run that covers it. The bias-set feedback stack (cells feedback_stack and hp_bias) is the amplifier's feedback resistance. Its HPF, settle and fast inputs are not yet connected, and the rows that need them are listed as open items.
 
 .. list-table::
    :header-rows: 1
@@ -199,17 +199,17 @@ The plan for version 2 was reviewed before design work (findings V1 to V5). The 
      - A biased element passes at most about 2 UT G, so a fast path of such elements slewed a 0.4 pC error away over hundreds of microseconds, and SETTLE after a 300 mV electrode step needed milliseconds.
      - blocker
      - SETTLE runs the whole sequence (hard, then fast). The fast path is a separate lvt device in each half-element, with its gate on a second follower of the element's middle, so its Vsg holds over the swing and six elements share 0.4 V.
-     - ``settle_baseline`` with ``live`` 1 (the input returns 20 mV during the fast phase) and ``live`` 2 (SETTLE after a 300 mV step), which meet their limit only once the stack is in the amplifier.
+     - ``settle_baseline`` with ``live`` 1 (the input returns 20 mV during the fast phase) and ``live`` 2 (SETTLE after a 300 mV step), which meet their limit only once the fast path is connected.
    * - V2
      - An off parallel element's junctions leaked 0.65 to 2 pS at ff_hot against 0.31 pS for 0.05 Hz.
      - major
      - Minimum-junction devices; the slow and fast device of each side share one outer diffusion; HPF = 0 at 0.1 Hz.
-     - ``stack_leakage`` at every corner; the high-pass corner rows come with the stack's wiring.
+     - ``stack_leakage`` at every corner; ``f_low`` at every corner and ``f_low_mismatch``.
    * - V3
      - Each element's n-well sits 0.8 V above the substrate and leaks tens of femtoamperes at 70 C, which no bench saw, and which saturates a stack at HPF = 0.
      - major
-     - Every element's well carries its n-well diode in the simulated netlist. Measured with the diodes in place, six wells on the elements' middles carried 180 fA at ff_hot through a stack that passes at most about 200 fA at HPF = 0, and the amplifier's point fell to ground. Each well is therefore driven from VDD by a unity-gain amplifier that copies the element's middle, so its leakage no longer flows through the stack. Version 1's stacks had the same exposure, with 1.9e12 ohm at ff_hot and wells on sump and sumn: their benches did not see it.
-     - ``feedback_stack`` bench (conductance per setting at every corner, with the diodes in place); in the amplifier, the ac and noise benches at ff_hot, run outside CI.
+     - Every element's well carries its n-well diode in the simulated netlist. Measured with the diodes in place, six wells on the elements' middles carried 180 fA at ff_hot through a stack that passes at most about 200 fA at HPF = 0, and the amplifier's point fell to ground. Each well is therefore driven from VDD by a unity-gain amplifier that copies the element's middle, so its leakage no longer flows through the stack. Version 1's pseudo-resistors had the same exposure (row N1 below).
+     - ``feedback_stack`` bench (conductance per setting at every corner, with the diodes in place); in the amplifier, the ``wells_level``, ``wells_gain`` and ``wells_settled`` rows at ff_hot.
    * - V4
      - The cascoded tail does not fit at ss, 0 C, 1.62 V.
      - major
@@ -244,7 +244,7 @@ The circuit chosen for version 2 was reviewed by one reviewer with no part in it
      - With EN low the well drivers are off and the wells float. At EN rise the hard settle pulled every gate to 0.08 V and coupled the wells down to 0.29 V, and they recovered at 0.7 to 3.5 mV/us, so through the fast phase the fast devices ran forward-biased at 210 nS instead of 63 nS, and the loop's phase margin with fast on fell to 59.5 deg in a deck with that conductance.
      - major
      - The well drivers' tail is ten times larger (2 nA), and during the hard settle the sinks take vwn (about 1 nA) instead of being driven fully on, so the gates move far less.
-     - Open until the stack is in the amplifier; a case of the fast phase right after EN rises is not yet a bench.
+     - Open until the fast path is connected; a case of the fast phase right after EN rises is not yet a bench.
    * - W3
      - The fast replica loop was railed at ff_hot (ef at 37 mV), so the fast conductance was the followers' floor, 147 nS.
      - major
@@ -277,3 +277,64 @@ The circuit chosen for version 2 was reviewed by one reviewer with no part in it
      - Open with the drawn elements.
 
 The reviewer found sound: the slow conductance set by the bias (0.60, 0.75 and 0.67 pS at HPF = 0 and 3.0, 3.8 and 4.5 pS at HPF = 1 at ss_cold, tt and ff_hot), a live-input baseline of 0.89 mV after the whole sequence at ss_cold, the fast phase's margin (70.5 and 63.2 deg with 4 pF at ss_cold and ff_hot), the well drivers' DC tracking (1 to 5 mV from 0.43 to 1.28 V at ss_cold), the replica loops (no ringing, within 5% of final 340 to 360 us after EN), and the logic's phases, asynchronous EN and re-triggers.
+
+Review of the stacks in the amplifier
+-------------------------------------
+
+Version 1's pseudo-resistors were replaced in the amplifier by the bias-set stacks, with hp_bias's HPF, settle and fast inputs tied low (row N1). The change was reviewed by one reviewer with no part in it, given the specification, the plan, the findings V1 to V5 and the change. It ran the wells, ac and pumping benches and a deck of one stack with hp_bias at ff_hot and at the crossings ff_70c_1v62 and ff_rchigh_70c_1v62, about eleven runs of the amplifier, with the wells at their drawn area and at ten times it. It did not run tt, ss_cold in the whole amplifier, mismatch, fs_70c_1v98 or tt_rchigh_70c_1v8, nor the noise, thd, step, loop, startup and settle benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Version 1's pseudo-resistor wells, on sump, sumn and inner nodes, leaked more at 70 C than the stacks pass: summing nodes 0.22 V low at ff_hot.
+     - blocker
+     - Bias-set stacks, wells driven from VDD.
+     - ``wells_*`` rows at ff_hot.
+   * - N2
+     - At ff, 70 C and 1.62 V each well sits about 1.9 mV below its element's middle (0.14 mV above at ff_hot), because XWN's extra width cancels the drivers' drain-voltage difference only at 1.98 V. The junctions then hold the summing nodes 39 and 54 mV below VCM at ff_70c_1v62 and ff_rchigh_70c_1v62, with OUT within 2 mV and the gain at 26.01 dB, and the ac bench's point check rejects that point. With an ideal well follower the error was 1.2 mV.
+     - major
+     - An lvt cascode on each input device of the driver, with its gate on the well, so both input drains sit one Vgs below the well whatever VDD is. A driver alone then stays within 0.5 mV for w from 0.3 to 1.2 V at every corner, and the wells bench read 0.28 to 4.0 mV at the four 70 C crossings.
+     - ``wells_*`` rows at ff_hot; the 70 C crossings outside CI (Runs outside CI).
+   * - N3
+     - At ff_rchigh_70c_1v62 the off devices on es and vbn (XCS 4.0 pA, XOFS 1.7 pA, XSN5 1.7 pA) take 7.4 of the 25.2 pA target, so the stack's conductance falls to 0.39 pS and the high-pass corner to 0.040 Hz against 0.05 Hz (0.049 Hz at tt_rchigh_70c_1v8). Without those three devices it read 0.070 Hz.
+     - major
+     - Not fixed; belongs with the integrating capacitors of hp_bias (open item ``hp-bias-integrators``).
+     - ``f_low`` at the crossings, outside CI; listed.
+   * - N4
+     - At ff_70c_1v62 the off fast path (lvt, L = 0.35 um, gate at VDD) conducts 128 pS in an element whose stack is held at 1.2 V, so the stack passes +699 fA at +0.4 V against -151 fA at -0.4 V (+208 and -181 fA at ff_hot).
+     - major
+     - Not fixed; belongs to the pumping row, already unmet for the followers' Vgs.
+     - ``pumping`` listed.
+
+The reviewer found sound: every well-bias device in saturation at ss_cold with the stack at VCM (the tail at 0.24 V against a 0.035 V saturation voltage), and the summing nodes unmoved by ten times the well area (1.17 mV at ff_hot, 39.4 mV at ff_70c_1v62 against 39.2 mV). With the stack held at 0.4 V at ss_cold the drivers' tail enters triode and the element's conductance falls to 0.32 pS, which belongs to the pumping row's cause.
+
+The cascodes of N2 were reviewed in turn by a second reviewer with no part in them, given the specification and the change. It ran decks of one driver and one element at ss, 0 C, 1.62 V and ff, 70 C, 1.62 V, and the wells, thd, noise, startup and pumping benches at ff_70c_1v62 or ff_hot, each with the cascodes and in a copy without them. It did not run mismatch, the ac, loop, step and settle benches, THD at ss_cold or the other three 70 C crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N5
+     - With the cascodes' gates on the well, the driver's output carried a diode-connected device. After a 0.6 V step up on w the well overshot by 133.5 mV at ss, 0 C, 1.62 V and 60.5 mV at ff, 70 C, 1.62 V, rang 18.3 and 9.6 mV below w, and took 83 and 44 us to settle within 1 mV (34 and 23 us without the cascodes). After a 0.6 V fall it went 46 and 53 mV below w, against 31 and 36 mV.
+     - major
+     - The cascodes' gates are on w. The same deck then read 23.2 and 16.5 mV over after the step up, 34 and 39 mV below after the fall, and 42 and 29 us to 1 mV; the DC offset and the wells bench at ff_hot and ff_70c_1v62 were unchanged to 0.01 mV.
+     - Decks of one element outside CI. No bench steps w on its own.
+   * - N6
+     - XCP's drain sits on wk, VDD less the mirror's Vsg (0.744 V at ss, 0 C, 1.62 V), so above w = 1.12 V XCP leaves saturation and the offset reaches -1.20 mV at w = 1.2 V (-0.46 mV at ff, 70 C, 1.62 V). The cell's comment claimed 0.5 mV up to 1.2 V.
+     - minor
+     - The comment gives the measured range. At 0 C the junctions conduct far less than the stacks, so the offset there does not move the summing nodes.
+     - None.
+
+The second reviewer found sound: the input pair at least 44 mV (ss) and 81 mV (ff) above saturation for w from 0.4 to 1.2 V, the well following a 1 kHz, 0.4 V swing within 5.6 to 7.4 mV as before, THD at 0.8 Vpp of -92.5 dB at ff_70c_1v62, noise of 6.62 uVrms at ff_hot, startup of 14.51 and 14.63 us and enable_settle of 5 and 6 us at ff_hot and ff_70c_1v62, and the stack's fall at EN rise (0.25 to 0.3 V, the same without the cascodes). Its pumping run read 48.9 mV at ff_70c_1v62, under the listed pumping row; without the cascodes the bench found no shift within its 60 mV search.

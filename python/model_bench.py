@@ -103,6 +103,11 @@ def compose(deck, header, netlist, given, cells=(), swap=None):
 def simulate(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    # A deck with the settled start runs itself again from its own file, so it is told its name, and
+    # its title becomes a comment, because in an included file the first line is read as an element.
+    text = re.sub(r"(?im)^\.control[ \t]*$", f".control\nset settled_deck = {deck.name}", text, count=1)
+    if not text.startswith("*"):
+        text = "* " + text
     deck.write_text(text)
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)

@@ -115,7 +115,7 @@ def extract_cells(kinds, scratch):
             sys.stderr.write((result.stdout + result.stderr)[-4000:] + "\n")
             fail(f"magic wrote no netlist for {kind}")
         pins, body = subckts(path.read_text()).get(kind, (None, []))
-        devices = [line for line in body if not line.upper().startswith("C")]
+        devices = [with_squares(line) for line in body if not line.upper().startswith("C")]
         # Magic names and orders the capacitances differently from one run to the next, so they
         # are sorted and numbered anew, and the ones that it rounded to nothing are left out
         couplings = sorted(line.split()[1:] for line in body if line.upper().startswith("C"))
@@ -125,6 +125,24 @@ def extract_cells(kinds, scratch):
             fail(f"the extracted netlist of {kind} has no subcircuit {kind} or no devices")
         bodies[kind] = (pins, devices + [f"C{n} {' '.join(words)}" for n, words in enumerate(couplings)])
     return bodies
+
+
+def with_squares(line):
+    """A device line with its source and drain squares, where the model has none by default.
+
+    The kit's special_nfet_01v8, in the flip-flops, defaults nrd and nrs to zero. Under .noise
+    ngspice then joins each such device's drain and source through 1e3 S, and next to those
+    conductances the noise analysis lost the feedback stacks' femtoampere point at ff, 70 C.
+    These devices get the squares that the kit's nfet_01v8 defaults to, 0.14/w.
+    """
+    words = line.split()
+    if "sky130_fd_pr__special_nfet_01v8" not in words or any(w.startswith("nrd=") for w in words):
+        return line
+    width = next((w[2:] for w in words if w.startswith("w=")), None)
+    if width is None:
+        fail(f"a special_nfet_01v8 without its width: {line}")
+    squares = f"{0.14 / float(width):.4g}"
+    return f"{line} nrd={squares} nrs={squares}"
 
 
 def copy_name(kind):

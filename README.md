@@ -2,15 +2,15 @@
 
 rudbioamp is a capacitively coupled biopotential front end for a wearable ECG and EEG patch, in sky130A with 1.8 V devices only. It gives a closed-loop gain of 20 (26.0 dB) with under 8 uVrms of input noise from 1 Hz to 5 kHz, and drives 0.8 Vpp around the system's 0.8 V common mode into an ADC's 4 pF sampling capacitor. A test mode lets a production tester check the gain path from pins. The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
-Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes the loop through 1 pF. A beta-multiplier reference in weak inversion biases the OTA, and its resistor and the OTA's nulling resistor are cut from one res_high_po unit, with the second-stage transistor a copy of the reference's unit transistor. The compensation zero then stays near 1/Gm2 over process and temperature, and the phase margin is measured on the closed loop with Tian's double injection, with the feedback network and the load in place. Pseudo-resistors, four back-to-back pairs of PMOS devices in series, hold the summing nodes at DC, and a settle sequence run by the control logic puts the summing nodes and OUT back at VCM after power-up, enable, every mode change and a rising edge on the SETTLE pin. The logic's sequence now has a fast-settle phase after the hard settle, and the bias-set feedback stack that is to replace the pseudo-resistors (cells feedback_stack and hp_bias, with a fast path for that phase and a high-pass corner chosen by HPF) is built and characterised as a block, but is not yet in the amplifier: its operating point does not yet converge in every mismatch sample at ss_cold nor in the noise analysis at ff_hot (Design failures). HPF is therefore not connected yet.
+Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes the loop through 1 pF. A beta-multiplier reference in weak inversion biases the OTA, and its resistor and the OTA's nulling resistor are cut from one res_high_po unit, with the second-stage transistor a copy of the reference's unit transistor. The compensation zero then stays near 1/Gm2 over process and temperature, and the phase margin is measured on the closed loop with Tian's double injection, with the feedback network and the load in place. Bias-set feedback stacks (cells feedback_stack and hp_bias), six elements of weak-inversion PMOS pseudo-resistors in series with their gates and n-wells driven from each element's middle node, hold the summing nodes at DC and set the high-pass corner near 0.1 Hz. A settle sequence run by the control logic puts the summing nodes and OUT back at VCM after power-up, enable, every mode change and a rising edge on the SETTLE pin, with a fast-settle phase after the hard settle. The stacks' fast path for that phase and the corner selected by HPF are built in hp_bias, but its HPF, settle and fast inputs are tied low in this release, so HPF is not connected yet.
 
 ```
  INP ──┬──────────── Cin 20 ──────────┬── sump ───(+)╲
        └─ park ── VCM                 │               OTA ── ota_out ══ OUT ── 4 pF (ADC)
- VCM ── Cf+ 1, Ct' 2, pseudo_res+, settle┘    ┌──(−)╱                  │
+ VCM ── Cf+ 1, Ct' 2, stack+, settle ────┘    ┌──(−)╱                  │
  INN ──┬──────────── Cin 20 ──────────┬── sumn ┘                        │
        └─ park ── VCM                 ├── Cf− 1 ────────────────────────┤
- TSTEP ── inject ─┐                   ├── pseudo_res− ──────────────────┤
+ TSTEP ── inject ─┐                   ├── stack− ───────────────────────┤
  VCM ──── hold ───┴──── Ct 2 ─────────┤                 OUT ── settle ── VCM
                                       └── settle ── VCM
  EN ── bias_ref ── vbp ── OTA          MODE, EN, CLK, RST_N, SETTLE ── rudbio_ctrl ── switches
@@ -112,7 +112,7 @@ CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, SPICE subcircuits (bias_ref, ota, cap_array, core, pseudo_res, switches, rudbioamp), and the bias-set feedback stack not yet in the amplifier (feedback_stack, hp_bias, whose unit arrays at the end repeat one device line each) |
+| cells/ | one block a file, SPICE subcircuits (bias_ref, ota, cap_array, core, feedback_stack, hp_bias, switches, rudbioamp); the unit arrays at the end of hp_bias and feedback_stack repeat one device line each |
 | layout/ | core.py, which draws the core (bias_ref, the OTA with R_C and Cc, the capacitor array) with gdstk from the kit's device generators, and plot.py, which draws doc/plots/core_layout.png from the built GDS, framed on the core's own box |
 | flow/ | the stock OpenROAD flow's configuration for rudbio_ctrl on sky130hd, its SDC (20 MHz, 5% derate), and run.sh, which runs the flow and prints the slacks and routing violations |
 | rtl/ | rudbio_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist of sky130_fd_sc_hd cells, each cell as Magic extracts it from the kit's layout, and to a Verilog netlist of the same cells |
@@ -122,5 +122,5 @@ CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks
 | python/ | measurement code that the benches call (sine fit, THD, noise integration and its groups from device nets, settling and start-up times, the mean shift from a stack's I-V), the model bench and its fits, the gm/ID table script, and plots.py, which draws the datasheet's noise, loop and step plots |
 | tests/ | pytest for python/, with the cases in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (the whole amplifier and the drawn core), the locked limits and the open items |
-| runs/ | configurations run outside CI (corner crossings, timing reference, fixed R_C), and stack_wired.patch, the bias-set stack wired into the amplifier with its benches and rows, generated by git diff |
+| runs/ | configurations run outside CI (corner crossings, timing reference, fixed R_C) |
 | doc/ | datasheet, OTA model, design review, design failure notes, runs outside CI, and plots/ (the datasheet's curves and the layout picture) |

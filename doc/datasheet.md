@@ -1,6 +1,6 @@
 # rudbioamp datasheet
 
-rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG electrodes, in sky130A 1.8 V devices. Each electrode drives a 20 pF input capacitor and a two-stage Miller OTA closes the loop through 1 pF, so the mid-band gain is 20 (26.0 dB). Pseudo-resistors across the feedback capacitors set the high-pass corner well below 1 Hz. OUT sits at the system's common mode VCM and drives an ADC's 4 pF sampling capacitor. A test mode parks both electrodes at VCM and injects a step from the TSTEP pin through a 2 pF test capacitor, so a tester can check the gain path from pins.
+rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG electrodes, in sky130A 1.8 V devices. Each electrode drives a 20 pF input capacitor and a two-stage Miller OTA closes the loop through 1 pF, so the mid-band gain is 20 (26.0 dB). Bias-set pseudo-resistor stacks across the feedback capacitors set the high-pass corner near 0.1 Hz. OUT sits at the system's common mode VCM and drives an ADC's 4 pF sampling capacitor. A test mode parks both electrodes at VCM and injects a step from the TSTEP pin through a 2 pF test capacitor, so a tester can check the gain path from pins.
 
 ## Ports
 
@@ -15,16 +15,16 @@ rudbioamp is a capacitively coupled biopotential amplifier for ECG and EEG elect
 | MODE | input | 0 normal, 1 test |
 | CLK | input | control clock, 1 MHz within 10% whenever a settle pulse can run |
 | RST_N | input | active-low reset of the control logic |
-| HPF | input | high-pass corner select (0 for 0.1 Hz, 1 for 0.5 Hz); not yet connected, see below |
+| HPF | input | high-pass corner select (0 for 0.1 Hz, 1 for 0.5 Hz); not yet connected, the corner is 0.1 Hz |
 | SETTLE | input | a rising edge, synchronised, runs the settle sequence, for recovery after an electrode pop or overload |
 
 ## Operation
 
 In normal mode (MODE = 0) the electrodes reach the summing nodes through the input capacitors, the test capacitor's free plate is held at VCM, and OUT gives 20 times the differential input around VCM. The common-mode input is rejected by the capacitor match and by the OTA, and the electrodes' DC offsets are blocked by the input capacitors.
 
-After reset release, after EN rises, after every MODE change and after a rising edge on SETTLE, the control logic runs the settle sequence. For 24 clock cycles (the hard settle) it holds the summing nodes and OUT at VCM, so that a step on the input capacitors does not have to leak away through the pseudo-resistors. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. The logic then asserts fast for 96 cycles (the fast settle) before normal operation; a new trigger during either phase restarts the sequence from the hard settle.
+After reset release, after EN rises, after every MODE change and after a rising edge on SETTLE, the control logic runs the settle sequence. For 24 clock cycles (the hard settle) it holds the summing nodes and OUT at VCM, so that a step on the input capacitors does not have to leak away through the feedback stacks. The summing nodes are released one cycle before OUT. While OUT is held, the gate of the second-stage transistor is held at a replica of the bias reference's branch, so the second stage sinks its own pull-up current, the hold carries under 1 uA, and OUT restarts from its operating point when the hold opens. The logic then asserts fast for 96 cycles (the fast settle) before normal operation; a new trigger during either phase restarts the sequence from the hard settle.
 
-The fast path that fast turns on, and the bias-set feedback resistance that HPF selects, are built as the cells feedback_stack and hp_bias but are not yet part of the amplifier: in this release the pseudo-resistors are version 1's leakage-set stacks, HPF is not connected, and the fast phase leaves the circuit as it is. The high-pass corner is therefore still the leakage figure of the electrical table.
+The feedback resistance on each side is a stack of six elements (cell feedback_stack). Each element is two PMOS pseudo-resistors in weak inversion whose gates follow the element's middle node, so its conductance does not depend on the sign of the voltage across it. hp_bias sets the followers' current from a replica loop, so that the stacks carry a fixed share of the bias reference's current and the high-pass corner stays between 0.05 and 0.2 Hz at every corner. Each element's n-well is driven by a unity-gain amplifier that copies the element's middle node, so the wells' leakage to the substrate is drawn from VDD and not through the stack. In this release hp_bias's HPF, settle and fast inputs are tied low: HPF is not connected, and the fast phase leaves the circuit as it is.
 
 While EN is low, the summing nodes and OUT are held at VCM at once, without the clock. EN reaches the bias reference directly, so the bias starts without a clock, and the sequence runs when the EN synchroniser sees EN rise.
 
@@ -48,7 +48,11 @@ inject and hold are never on in the same cycle. Entering test mode, hold opens w
 - The control logic closes timing at 20 MHz at the slow and fast corners with a 5% derate, which covers a faster clock elsewhere on the chip, but the settle timing is specified at 1 MHz only.
 - Power-up must release RST_N only after VDD and VCM are final, with CLK running. The settle pulse after reset release then covers the bias start-up at every corner.
 
-Note that settle stores whatever the electrodes carry when it opens, and the OTA's offset with a gain of 26. With a live input or a large offset, OUT's baseline is off until the pseudo-resistors recover it, which takes seconds to minutes. This is an open item (the baseline rows of the table below).
+Note that settle stores whatever the electrodes carry when it opens, and the OTA's offset with a gain of 26. With a live input or a large offset, OUT's baseline is off until the feedback stacks recover it, with a time constant of about 1.5 s at tt. This is an open item (the baseline rows of the table below).
+
+### N-well area of the feedback stacks
+
+Every figure here assumes each element's n-well at 8.8 um² with 12.4 um of edge (2.2 x 4.0 um, four PMOS on two shared diffusions and one tap), whose diode to the substrate is in the simulated netlist. The well drivers supply the wells' leakage from VDD, so the 70 C rows hold whatever the wells leak, as long as the drivers can supply it. With every well scaled in area and its edge with the square root, the summing nodes stayed within 2.3 mV of VCM and the gain at 26.009 dB at ff_hot and at ff, 70 C, 1.62 V up to 300 times the area (2,640 um² a well), with THD at 0.8 Vpp of -92.9 and -92.4 dB. At 600 times (5,280 um²) the point fell to ground at both corners. A drawn well must therefore stay under 2,640 um² (run WA in the notes on the runs outside CI).
 
 ## Electrical characteristics
 
@@ -59,7 +63,7 @@ The figures come from three kinds of run, named in the last column:
 - D1: `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` on commit f5f9531, whose circuits are those of 0c822ad. Supply rejection then had a bench of its own with no row, which CI left out. The cmrr bench now drives the supply in a third run and prints the same figures to the last digit at the three corners (`signoff sim signoff/rudbioamp.toml cmrr --corner tt,ss_cold,ff_hot --samples 0 -j 3`), so CI prints them too.
 - D2: the step bench with 10 mismatch samples a corner, named under the tester procedure.
 
-"Extracted" means the drawn core (bias reference, OTA with R_C and Cc, capacitor array) from its extraction with wiring capacitance, inside the whole amplifier, where the pseudo-resistors and switches are simulated from their SPICE with junction areas and the control logic as the kit's cells. signoff's own wording for these rows is "on the schematic", because those blocks are not drawn. "Model" is the OTA's Verilog-A model fitted at the same corner. Rows marked as the project's own are limits that we set ourselves (from the architecture's budgets or the tester's needs), the rest are the specification's. All figures are without mismatch unless a range over the 20 fixed-seed samples is given.
+"Extracted" means the drawn core (bias reference, OTA with R_C and Cc, capacitor array) from its extraction with wiring capacitance, inside the whole amplifier, where the feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes and the control logic as the kit's cells. signoff's own wording for these rows is "on the schematic", because those blocks are not drawn. "Model" is the OTA's Verilog-A model fitted at the same corner. Rows marked as the project's own are limits that we set ourselves (from the architecture's budgets or the tester's needs), the rest are the specification's. All figures are without mismatch unless a range over the 20 fixed-seed samples is given.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -175,4 +179,4 @@ The step limits add 0.9 mV either side to the simulated window. That covers a si
 
 ![The drawn core](plots/core_layout.png)
 
-The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml in run CI, which also passed DRC and LVS with 98 devices and 12 ports). layout/plot.py draws the picture from the GDS that `make layout` builds. The pseudo-resistors, switches and control logic are not drawn yet. The control logic has been placed and routed on its own by the stock OpenROAD flow (flow/run.sh), in a 60 x 60 um die.
+The core (bias reference, OTA with R_C and Cc, and the 7 x 7 common-centroid capacitor array) is drawn by layout/core.py and measures 86,467 um² (signoff/core.toml in run CI, which also passed DRC and LVS with 98 devices and 12 ports). layout/plot.py draws the picture from the GDS that `make layout` builds. The feedback stacks, hp_bias, the switches and the control logic are not drawn yet. The control logic has been placed and routed on its own by the stock OpenROAD flow (flow/run.sh), in a 60 x 60 um die.

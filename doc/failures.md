@@ -144,16 +144,16 @@ Fix: each follower's body is tied to its source, in its own p-well; THD at HPF =
 
 ## The noise analysis finds no operating point at ff_hot
 ngspice's noise analysis gives the kit's transistors extra source and drain nodes at 1 mohm, and from that point its Newton iteration fails where op and ac converge. With version 1 the bench raised gmin to 1e-11 S; with the bias-set stacks, gmin above about 1e-13 S across every junction outweighs the stacks' current and the only point left is the one near ground. At ff_hot neither route gives a point within 20 mV of VCM: a longer transient fallback from op's point, looser tolerances, other pivot settings and more Newton iterations were tried and failed.
-Not fixed. With the mismatch samples below, it keeps the bias-set stack out of the amplifier for now, so that every row met before is still met. Later, with the two-route ladder below, op converged at ff_hot at 1e-15 S and the noise analysis's own point still failed on both routes at every gmin up to 1e-11 S (1557 mV from VCM). Under .noise the kit's devices get internal source and drain nodes whose conductance ngspice resets to 1e3 S, next to femtoampere currents. Giving every device nrd = nrs = 1 in a copy of the deck cut those warnings from 1936 to 352, all in the core, and the first two attempts still failed.
+Not fixed then. With the mismatch samples below, it kept the bias-set stack out of the amplifier. Later, with the two-route ladder below, op converged at ff_hot at 1e-15 S and the noise analysis's own point still failed on both routes at every gmin up to 1e-11 S (1557 mV from VCM). Under .noise the kit's devices get internal source and drain nodes whose conductance ngspice resets to 1e3 S, next to femtoampere currents. Giving every device nrd = nrs = 1 in a copy of the deck cut those warnings from 1936 to 352, all in the core, and the first two attempts still failed. Fixed later (The noise analysis lost its point next to the flip-flops, below).
 
 ## Mismatch samples at ss_cold without an operating point
 With the bias-set stacks in the amplifier, 3 of the first 11 ss_cold mismatch samples of the ac bench printed no gain: one found no operating point at any gmin, and two found op's point only at 1e-13 S, after which the ac analysis's own point fell to the state near ground. Starting the analysis straight after an op, without a reset, did not change either.
-Not fixed: the gain rows over mismatch are binding, so the stack stays out of the amplifier until its points converge.
+Not fixed then: the gain rows over mismatch are binding, so the stack stayed out of the amplifier until its points converged. Fixed later by the settled start (Operating points from the settled state, below).
 
 ## Operating points at ss_cold that depend on the first Newton pass
 With the stacks wired in (runs/stack_wired.patch), no amplifier bench had a nodeset and op_check always ran ngspice's first Newton pass ahead of gmin and source stepping (`optran 1 1 1`). At ss_cold, samples 2, 3 and 14 found no point at any gmin, and sample 8 found op's point at 1e-14 S, after which the ac analysis's own point failed.
 Tried in the patch, for the ac and noise benches: every point starts at VCM through a nodeset (benches/op_start.inc), and op_check tries each gmin with the first Newton pass and then without it (`optran 0 1 1`) before it raises gmin. A reset gives optran's flags their defaults back, so they are given again after every reset, and an analysis that misses its own point tries op's other route before a larger gmin. The ac bench solves with SPARSE, because KLU missed the ac analysis's own point in sample 2 where SPARSE found it. Nominal ss_cold and samples 1, 2, 4 and 8 then reached op and the ac analysis's point at 1e-15 S with HPF = 0, and all but sample 2 (1e-14 S) with HPF = 1, at 200 to 550 s of CPU a sample for both settings. The outcome still turns on details that should not matter: with the nodeset written as {vcm} instead of 0.8, nominal ss_cold with HPF = 0 failed both routes at 1e-15 S, so the ladder makes a point likely rather than certain.
-Not fixed: sample 3. A transient operating point run for 1000 s and for 10 000 s settles to the same state within 8 uV, with both summing nodes 76 mV below VCM and OUT 4.6 mV below, so the sample fails the 20 mV check whatever the solver does. The drops across XRP's six elements range from 2.5 mV next to sump to 19 mV, so either a current leaves every node of the stack or the elements' conductances differ by up to eight times. The current that holds the summing nodes down has not been found. In that settled state the two halves of each element carry channel currents that differ by about 3.7 fA (2.8 against 6.4 fA in the element next to sump, 40.3 against 44.3 fA in the one next to VCM), so a current of that size leaves every element's middle, although the gate, junction and substrate currents of the devices on it are all under 0.02 fA. That is about the KCL error that ngspice's relative tolerance allows there (1e-3 of 0.8 V across 3 to 6 pS), so the 76 mV may belong to the solver rather than the circuit. One op with reltol at 1e-6 found no point near VCM, and nothing more was tried. Sample 14 was not tried again.
+Not fixed then: sample 3. A transient operating point run for 1000 s and for 10 000 s settles to the same state within 8 uV, with both summing nodes 76 mV below VCM and OUT 4.6 mV below, so the sample fails the 20 mV check whatever the solver does. The drops across XRP's six elements range from 2.5 mV next to sump to 19 mV, so either a current leaves every node of the stack or the elements' conductances differ by up to eight times. The current that holds the summing nodes down has not been found. In that settled state the two halves of each element carry channel currents that differ by about 3.7 fA (2.8 against 6.4 fA in the element next to sump, 40.3 against 44.3 fA in the one next to VCM), so a current of that size leaves every element's middle, although the gate, junction and substrate currents of the devices on it are all under 0.02 fA. That is about the KCL error that ngspice's relative tolerance allows there (1e-3 of 0.8 V across 3 to 6 pS), so the 76 mV may belong to the solver rather than the circuit. One op with reltol at 1e-6 found no point near VCM, and nothing more was tried. Sample 14 was not tried again. Later, with the well drivers' tails on vwt and the settled start, every ss_cold sample of the ac bench converged at 1e-15 S with OUT within 1.7 mV of VCM.
 
 ## The kit's channel noise in weak inversion
 The stack's own noise in .noise was 3 to 30% of 4kT G (a single slow device at Vsg 0.3 V, 0.4%). The kit's cards use tnoimod = 1, whose thermal noise in deep weak inversion falls far below 4kT gds at Vds = 0.
@@ -167,7 +167,7 @@ Not fixed: the pumping row stays listed, with 26.7 to 40.0 mV as built and 27.0 
 
 ## Output offset spread at ss_cold over its limit
 The CI run on d93f089 read a standard deviation of 5.50 mV for OUT's offset at ss_cold over 20 mismatch samples, against 5 mV (version 1 read 4.70 mV, with other mismatch draws before the control logic grew). At ss_cold the ac bench needs gmin at 1e-13 S, and the junction-leakage pseudo-resistors then conduct less than gmin across the summing nodes' switch junctions, so the OTA's offset reaches OUT ten to fifteen times (7.4 mV for 0.50 mV between the summing nodes in sample 2).
-Not fixed in the amplifier: with the bias-set stack wired in (outside CI) the spread there was 0.73 mV over the samples that converged, so the row closes with the stack and stays listed until then.
+Fixed by the bias-set stack in the amplifier (Pseudo-resistor wells drained the summing nodes at 70 C, below).
 
 ## CI over its time limit
 The CI run that the project's hosting made on bf8527e was stopped at its limit of 7200 s, inside the spec check; on this machine the same commit's CI had taken 8202 s. The spec check's CPU time was about 42,000 s, almost all of it transients of the whole circuit with CLK running at 2.7 to 4 CPU-seconds for each microsecond simulated: the settle bench 20,300 s (12,000 s of it the 20 mismatch samples, and 1,600 s a plain run at each corner that repeated live = 0), the function bench 9,200 s (1.14 ms at each corner), the ac bench's 63 runs 3,600 s, the startup bench 3,400 s and the step bench 2,200 s. The planted start-up fault ran both start-up transients at every corner, two corners at a time, and took 2,442 s alone. Each clock edge costs about 90 time points at trtol 1 in rudbio_ctrl's 927 transistors (Clocked benches and the settle sequence, The mismatch samples without the flip-flops).
@@ -178,3 +178,38 @@ Not fixed: the 30 minutes that the architecture asks for CI (open item ci-wall-t
 ## The EN run's reference point with EN low
 When the startup bench's EN run became a case of its own (ramp = 0), its operating point was solved with its own sources, which hold EN low at time 0, so the reference was the disabled state: en_settle_us read 128 us at tt where the joint run had read 5 us. A first fix solved the point with `alterparam ramp=1` and a reset, but the reset evaluated the deck's `.csparam ramp_case` again from the altered ramp, and the run went on as the supply-ramp case.
 Fix: the case is kept in a control variable (enable_run) before the reset, and the transient of the EN run follows `alterparam ramp=0` and a reset, as the joint run did; at tt it then read 5 us and a clock share of 0.5471 uA, the joint run's figures.
+
+## Pseudo-resistor wells drained the summing nodes at 70 C
+Each device of version 1's pseudo-resistor element had its own n-well on its outer terminal, so one well sat on each summing node and two on every inner node of the stacks, about 0.8 V above the substrate. The kit's MOSFET cards carry no n-well diode and the cell added none, so no bench saw the wells' current. With the diode of a 6.2 um2 well with 10 um of edge on each device (the smallest that the rules allow for a W = 2 um device with its own tap), the wells bench read the summing nodes 222 and 225 mV below VCM at ff_hot with gmin at 1e-15 S, still 139 mV low and falling 1.2 mV/s 60 s after the hard settle, and the ac and thd benches found no point within 20 mV of VCM at ff_hot and at the four 70 C crossings (gain 28.1 dB at fs, 70 C, 1.98 V). A well leaks about 23 fA at 70 C, an element passes at most about 170 fA once its junctions saturate, and the element next to VCM carries the current of seven wells.
+Fix: version 1's pseudo-resistors were replaced by the bias-set feedback stacks (feedback_stack with hp_bias, HPF, settle and fast tied low), whose wells are each driven from VDD by a unity-gain amplifier that copies the element's middle, so no well's current flows through a stack. The wells bench then read the summing nodes within 1.3 mV of VCM at ff_hot, and the same with ten, a hundred and three hundred times the well area, while a thousand times (8,800 um2) brought the point to ground. The drivers' offset is now what moves the summing nodes (below).
+
+## Stack bias too slow for the startup row
+With hp_bias and the stacks in the amplifier, the startup bench read 140 us at tt for the supply current (the run's length, so a lower bound) and the EN run 128 us. After power-up the slow replica loop integrates its 25 pA target on about 0.14 pF, so es and with it every slow follower's sink took milliseconds to start, while those followers drew 0.55 uA (6.8% of the supply current at tt). The well drivers' tails hung on vwn, 225 pA into twelve W = 4.2 um, L = 4 um gates (about 1.7 pF), which reached 0.06 V of its 0.34 V 130 us after power-up, so the wells sat up to 220 mV below their elements. A hard settle also moved es by 50 mV each time it connected the sinks to vwn.
+Fix: the slow followers (XFS and hp_bias's slow replica) went from W/L 5/0.5 to 1.6/1.6, ten times less current at the same Vgs, so their share is under 1% of the supply current; each well driver's tail is a string of twenty nfet units on hp_bias's I_ref diode (vwt), which follows vbp within microseconds; hp_bias's settle input is tied low. The stacks' conductance at HPF = 0 moved from 0.71, 0.57 and 0.61 pS to 0.72, 0.58 and 0.63 pS at tt, ss_cold and ff_hot, and the startup bench read 14.65 us at tt and 6 us for EN.
+
+## The noise analysis lost its point next to the flip-flops
+The noise analysis found no point at ff_hot with the stacks, at any gmin (Design failures, The noise analysis finds no operating point at ff_hot). The kit's special_nfet_01v8, in the flip-flops, defaults nrd and nrs to zero, and under .noise ngspice then joins each such device's drain and source through 1e3 S (the 176 warnings "Source conductance reset to 1.0e3 mho"). With those 88 devices given nrd = nrs = 1, the noise analysis's own Newton iteration converged at ff_hot at 1e-15 S in a copy of the deck.
+Fix: rtl/synth_spice.py gives those devices the squares that the kit's nfet_01v8 defaults to, 0.14/w. With the settled start below, the noise bench reached its point at 1e-15 S at tt, ss_cold and ff_hot.
+
+## Operating points from the settled state
+With the stacks in the amplifier, Newton's iteration from a start at VCM (benches/op_start.inc) reached the point in only some mismatch samples: 5 of 20 failed at tt and 11 of 19 at ss_cold in the ac bench, either at a rail or on ngspice's transient fallback, which from a nodeset at VCM can leave the nodes within the 20 mV check without being a solution. A transient from the held state (settle on) reached its point in every sample, and Newton converged at once from nodesets taken from that transient's end, but only with every node of the stacks' well-driver tails (twenty-unit strings) and of hp_bias's strings among them.
+Fix: benches/settled_start.inc solves the held state, runs a transient from it with the hold released (30 s), writes nodesets for the stacks, hp_bias, the switches and the control gates, and runs the deck again from them. In the decks with the logic's transistors the transient's step stayed under 30 ms, so 30 s would have taken 45 minutes a run, and there it is 0.5 s: with 50 ms the step and startup benches at tt found no point at any gmin, and with 0.5 s they found it at 1e-14 and 1e-13 S. The held state's op is solved first in its own pass, because their transient found no point from a cold start. The ac, noise, loop and cmrr benches and settle_mc drive the analog part through the control logic's output gates (benches/ctrl_gates.inc), which hold it from their sources; the clocked benches and thd hold it with EN low and start the clock and the reset release only in the second run. The ac bench then converged at 1e-15 S in all 20 samples at tt and ss_cold, in about 20 s a sample against 200 to 550 s with the gmin ladder.
+
+## Well drivers' offset moved with the supply
+With the stacks in the amplifier, the wells bench at the 70 C crossings read the summing nodes 39, 54 and 22 mV below VCM at ff_70c_1v62, ff_rchigh_70c_1v62 and tt_rchigh_70c_1v8, with OUT within 2 mV and the gain at 26.01 dB, and the ac bench's point check rejected those points and printed no gain (found by the review of the change, Design review, Review of the stacks in the amplifier). Each well sat about 1.9 mV below its element's middle at ff, 70 C, 1.62 V: XWN was made 5.5% wider than XWP to cancel the difference between their drain voltages, wk near VDD less a PMOS Vsg and the well near 0.8 V, and that difference moves with VDD, so the drivers' offset moved 5.7 mV/V and cancelled only at 1.98 V. At 70 C each millivolt of forward bias on the elements' junctions moves the summing nodes about 20 mV.
+Fix: an lvt cascode on each input device, with its gate on the well, so both drains sit one Vgs below the well whatever VDD is, and the input devices equal again. On a driver alone the offset is within 0.5 mV for w from 0.3 to 1.2 V at ff 70 C, tt and ss 0 C, against 1 to 4.5 mV before; the wells bench read 0.28 to 4.0 mV at the four 70 C crossings.
+
+## Well drivers' mismatch at ff_hot
+With the stacks in the amplifier, the ac bench's mismatch samples at ff_hot found operating points up to about 190 mV from VCM at OUT, and the point check rejected them, so gain_mismatch printed nothing there and the offset rows missed. At 70 C the elements' p+ to n-well junctions conduct more than their channels, so each millivolt between a well and its element's middle moves the summing nodes and OUT by up to 9 mV (8.8 mV for XRN's element 1, 5.4 mV for XRP's element 3, a copy of the deck with 1 mV added to one well), and the twelve drivers' random offsets add up there.
+- Attempt 1, the drivers as first drawn (input pair W/L 1/4, mirror 0.42/4): OUT from -189 to +169 mV over the 20 samples.
+- Attempt 2, every driver device four times larger or more (input pair 4/8, mirror 2/8): -59 to +59 mV.
+- Attempt 3, with the cascodes of the section above (Well drivers' offset moved with the supply): -95 to +77 mV at the end of the settled start's 30 s transient, after which op found no point near VCM in 14 of 20 samples.
+Not fixed: gain_mismatch, output_offset_mean and output_offset_sigma stay listed at ff_hot. A driver with a trimmed offset, or an element whose junctions conduct less than its channel at 70 C, needs a review of its own.
+
+## Well driver rang with its cascodes' gates on the well
+The first cascodes had their gates on the well, the driver's own output, which put a diode-connected device on it. On a deck of one element the well overshot a 0.6 V step up on w by 133.5 mV at ss, 0 C, 1.62 V and took 83 us to settle within 1 mV (found by the second review, Design review, Review of the stacks in the amplifier), and on a deck of the driver alone with an ideal tail it stayed low after a step from 0.5 to 1.1 V.
+Fix: the cascodes' gates are on w, the input. The overshoot fell to 23.2 mV and the settling to 42 us, with the DC offset unchanged.
+
+## The core's loop bench without a point at ss_cold
+With the stacks and hp_bias in place of the pseudo-resistors, the core's own loop bench (signoff/core.toml), which has no switches to hold the summing nodes and so no settled start, found no point within 10 mV of VCM at ss_cold at any gmin (553 mV off at 1e-12 S), and CI printed no phase margin there.
+Fix: that bench takes each stack as its resistance at tt, 1.4 Tohm, which at the crossover is a millionth of Cf's admittance; it reads 72.5 to 82.2 deg, the figures that the whole amplifier's loop bench reads with the stacks. Each ac run follows an op whose point is checked, because after an ac analysis a resistor's current is its ac current.
