@@ -127,9 +127,9 @@ The datasheet names these runs beside the CI run. Each ran alone in its own fold
 
 Every circuit netlist and the layout script are the same in these commits as in 0c822ad, the commit of the CI run. Of the benches they ran, the loop bench gained only the write of its curve (ad62331) and the start-up script only its handling of a signal still off at the end of the run. In D2 the rising step lies between -199.58 and -199.42 mV, OUT's baseline in test mode between 785 and 824 mV, and the slowest settling to 0.1% is 12.62 us (ss_cold, one mismatch sample).
 
-### The bias-set stack in the amplifier
+### The bias-set stack before the amplifier
 
-runs/stack_wired.patch puts hp_bias and the two bias-set feedback stacks in the amplifier in place of the pseudo-resistors, with the benches and rows that go with them. We ran its benches with `signoff sim signoff/rudbioamp.toml BENCH --corner CORNER` in a worktree of commit d93f089 holding an earlier state of the patch, without the VCM nodeset and the two-route ladder of Design failures, which came after these runs. Runs M1 and M2 also used an earlier ac deck that read HPF = 0 only. The core is extracted as in CI; the stacks, hp_bias and the switches are simulated from their SPICE, with the n-well diodes in place.
+Before the stacks replaced version 1's pseudo-resistors, a patch put hp_bias and the two stacks in the amplifier with HPF and the fast path connected, with the benches and rows that go with them. We ran its benches with `signoff sim signoff/rudbioamp.toml BENCH --corner CORNER` in a worktree of commit d93f089 holding an earlier state of that patch, before the well drivers' tail, the cascodes and the settled start. Runs M1 and M2 also used an earlier ac deck that read HPF = 0 only. The core is extracted as in CI, and the stacks, hp_bias and the switches are simulated from their SPICE with the n-well diodes in place.
 
 | Run | Bench and options | What it gave |
 |---|---|---|
@@ -141,7 +141,19 @@ runs/stack_wired.patch puts hp_bias and the two bias-set feedback stacks in the 
 | T4 | thd, tt, `--samples 0`, HPF = 1 | -79.8 dB at 0.8 Vpp and -76.6 dB at 0.4 Vpp |
 | T5 | settle, tt, `--samples 0` | OUT after the whole sequence 0.96 mV with quiet inputs, 1.34 mV with +20 mV on the electrodes at release and 0.96 mV after SETTLE following a 300 mV step; release kick 7.07 mV; hold current 0.052 uA |
 
-At tt every row that these runs read is met except the stretch noise row, including the three settle-baseline cases, which version 1 misses with a live input. The high-pass corner with HPF = 1 was not run over mismatch, and ss_cold and ff_hot were run only in M2. At ss_cold the standard deviation of OUT's offset is 0.73 mV over the 17 samples whose op converged in M2, against 5.50 mV for version 1 in CI. What keeps the stack out of the project's configuration is the four ss_cold samples without a point and the noise analysis at ff_hot (Design failures, sections on the operating points at ss_cold and on the noise analysis at ff_hot). The ladder's own runs (nominal ss_cold and samples 1, 2, 4 and 8) are in the first of those sections.
+At tt every row that these runs read was met except the stretch noise row, including the three settle-baseline cases. The high-pass corner with HPF = 1 was not run over mismatch, and ss_cold and ff_hot were run only in M2.
+
+### The 70 C crossings and the well area
+
+These runs were made for the feedback stacks' n-wells. Each wrote to its own folder under build/ and ran without mismatch samples. C4 ran on the files of commit 8886237. The others ran on the same files at earlier states of the drivers: C1 without their cascodes (XWN 4.22 um wide, no XCP or XCN), and C2, C3 and WA with the cascodes' gates on the well, as first drawn (Design review, finding N5). WA ran in copies of the tree with every XD line of cells/feedback_stack.spice scaled.
+
+| Run | Command | What it gave |
+|---|---|---|
+| C1 | `signoff sim runs/crossings.toml ac wells --samples 0 -j 2 --out build/crossings70 --corner ff_rchigh_70c_1v62,ff_70c_1v62,fs_70c_1v98,tt_rchigh_70c_1v8` | summing nodes 53.5, 39.2, 1.5 and 22.1 mV from VCM at the operating point, gain 26.011, 26.013, 26.027 and 26.004 dB (wells bench); the ac bench printed gain 26.027 dB and f_low 0.084 Hz at fs_70c_1v98 and no figure at the other three, whose points the check rejected |
+| C2 | `signoff sim runs/crossings.toml wells --samples 0 -j 2 --out build/cascode70 --corner` (the same four) | summing nodes 0.98, 0.28, 4.03 and 3.43 mV from VCM, 0.36 to 3.40 mV after 60 s, gain 26.003 to 26.026 dB |
+| C3 | `signoff sim runs/crossings.toml ac wells --samples 0 -j 1 --out build/final70 --corner` (the same four) and `signoff sim runs/crossings.toml thd --samples 0 -j 2 --at vout_pp=0.8 --out build/final70_thd --corner` (the same four) | gain 26.006, 26.009, 26.026 and 26.003 dB, THD at 0.8 Vpp -93.2, -92.5, -90.3 and -88.6 dB, summing nodes 0.98, 0.28, 4.03 and 3.43 mV from VCM; the high-pass corner 0.040 and 0.049 Hz at ff_rchigh_70c_1v62 and tt_rchigh_70c_1v8, under the f_low row's 0.05 Hz (Design review, finding N3), and 0.084 and 0.087 Hz at the other two |
+| C4 | `signoff sim runs/crossings.toml wells --samples 0 -j 2 --out build/gatew --corner ff_hot,ff_70c_1v62` | summing nodes 3.45 and 0.28 mV from VCM, 2.96 and 0.54 mV after 60 s, gain 26.009 dB, each within 0.01 mV and 0.001 dB of the same runs with the gates on the well |
+| WA | `signoff sim runs/crossings.toml wells thd --samples 0 --corner ff_hot,ff_70c_1v62`, with the wells at 300, 600 and 1000 times 8.8 um² and the edge at the square root of that times 12.4 um | at 300 times (2,640 um²) the summing nodes 1.74 and 2.26 mV from VCM at ff_hot and ff_70c_1v62, 1.43 and 2.26 mV after 60 s, gain 26.009 dB at both, THD -92.9 and -92.4 dB at 0.8 Vpp; at 600 and 1000 times the point at ground at both corners (summing nodes 765 to 773 mV below VCM, still 472 to 513 mV low and falling 6 mV/s at the end of the 60 s transient) |
 
 ## Earlier runs on the schematic
 
