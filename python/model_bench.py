@@ -225,12 +225,16 @@ def figures(fit):
 
 # THD CASE
 
-def thd(header, netlist, folder, vout_pp, model, vcm):
+def thd(header, netlist, folder, vout_pp, model, vcm, start=None):
     """THD of the deck's output, and the point that its check accepted. The deck checks its own transient's point
-    and writes no waveform where OUT's mean stays off VCM."""
+    and writes no waveform where OUT's mean stays off VCM. With start, the nodesets that an earlier run's settled
+    start wrote, the deck skips its own."""
     given = {"vout_pp": vout_pp, "cload": CLOAD}
     cells, swap = (MODEL_CELLS + [folder.parent / "ota_fit.spice"], ("core", "core_model")) if model else ((), None)
     text = compose(THD_DECK, header, netlist, given, cells, swap)
+    if start:
+        text = re.sub(r"(?m)^\.end[ \t]*$", f'.include "{start}"\n.end', text, count=1)
+        text = re.sub(r"(?im)^\.control[ \t]*$", ".control\nset settled_pass", text, count=1)
     lines = simulate(text, folder, "thd")
     point = printed(lines, ("op_error_mv", "op_diff_mv", "op_gmin_fs"))
     if len(point) < 3 or not (folder / "thd.txt").is_file():
@@ -267,12 +271,23 @@ def main(argv=None):
 
     fit = fit_ota(header, netlist, folder / "ota", vcm)
     (folder / "ota_fit.spice").write_text(model_card(fit, vcm))
+    # The transistors run first, and the model runs start from the nodesets of the first one's settled start: the
+    # analog part outside the core is the same in both, and the settled start's transient on the model took over
+    # 20 minutes at tt. The settled state does not depend on the amplitude, whose sources are off while it settles.
+    runs, start = {}, None
+    for name, wanted in (("transistors", args.transistors), ("model", args.model)):
+        for vout_pp in sorted(set(wanted)):
+            run = folder / f"{name}_{vout_pp:g}"
+            runs[name, vout_pp] = thd(header, netlist, run, vout_pp, name == "model", vcm,
+                                      start if name == "model" else None)
+            if name == "transistors" and start is None:
+                start = run / "nodesets.inc"
     results = []
     for vout_pp in sorted(set(args.model) | set(args.transistors)):
         row = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vout_pp": vout_pp}
-        for name, wanted in (("model", args.model), ("transistors", args.transistors)):
-            if vout_pp in wanted:
-                distortion, point = thd(header, netlist, folder / f"{name}_{vout_pp:g}", vout_pp, name == "model", vcm)
+        for name in ("model", "transistors"):
+            if (name, vout_pp) in runs:
+                distortion, point = runs[name, vout_pp]
                 row[f"{name}_thd_db"] = distortion.thd_db
                 row[f"{name}_hd2_db"] = distortion.hd2_db
                 row[f"{name}_hd3_db"] = distortion.hd3_db

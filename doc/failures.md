@@ -213,3 +213,7 @@ Fix: the cascodes' gates are on w, the input. The overshoot fell to 23.2 mV and 
 ## The core's loop bench without a point at ss_cold
 With the stacks and hp_bias in place of the pseudo-resistors, the core's own loop bench (signoff/core.toml), which has no switches to hold the summing nodes and so no settled start, found no point within 10 mV of VCM at ss_cold at any gmin (553 mV off at 1e-12 S), and CI printed no phase margin there.
 Fix: that bench takes each stack as its resistance at tt, 1.4 Tohm, which at the crossover is a millionth of Cf's admittance; it reads 72.5 to 82.2 deg, the figures that the whole amplifier's loop bench reads with the stacks. Each ac run follows an op whose point is checked, because after an ac analysis a resistor's current is its ac current.
+
+## The model bench's THD deck over its time
+With the settled start in the THD deck, the model bench's run on the OTA model at tt was still in the settled start's transient after 22 minutes, near signoff's limit for the whole bench, while the same deck on the transistors takes about 10 minutes.
+Fix: the model bench runs the transistors first, and the model runs start from the nodesets that the transistors' settled start wrote, without a settled start of their own. The analog part outside the core is the same in both, and the settled state does not depend on the amplitude, whose sources are off while it settles.
