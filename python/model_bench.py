@@ -228,13 +228,15 @@ def figures(fit):
 def thd(header, netlist, folder, vout_pp, model, vcm, start=None):
     """THD of the deck's output, and the point that its check accepted. The deck checks its own transient's point
     and writes no waveform where OUT's mean stays off VCM. With start, the nodesets that an earlier run's settled
-    start wrote, the deck skips its own."""
+    start wrote and the gmin that its point needed, the deck skips its own settled start and begins at that gmin."""
     given = {"vout_pp": vout_pp, "cload": CLOAD}
     cells, swap = (MODEL_CELLS + [folder.parent / "ota_fit.spice"], ("core", "core_model")) if model else ((), None)
     text = compose(THD_DECK, header, netlist, given, cells, swap)
     if start:
-        text = re.sub(r"(?m)^\.end[ \t]*$", f'.include "{start}"\n.end', text, count=1)
-        text = re.sub(r"(?im)^\.control[ \t]*$", ".control\nset settled_pass", text, count=1)
+        nodesets, gmin = start
+        text = re.sub(r"(?m)^\.end[ \t]*$", f'.include "{nodesets}"\n.end', text, count=1)
+        text = re.sub(r"(?im)^\.control[ \t]*$", f".control\nset settled_pass\nset gmin = {gmin:g}\noption gmin={gmin:g}",
+                      text, count=1)
     lines = simulate(text, folder, "thd")
     point = printed(lines, ("op_error_mv", "op_diff_mv", "op_gmin_fs"))
     if len(point) < 3 or not (folder / "thd.txt").is_file():
@@ -271,9 +273,10 @@ def main(argv=None):
 
     fit = fit_ota(header, netlist, folder / "ota", vcm)
     (folder / "ota_fit.spice").write_text(model_card(fit, vcm))
-    # The transistors run first, and the model runs start from the nodesets of the first one's settled start: the
-    # analog part outside the core is the same in both, and the settled start's transient on the model took over
-    # 20 minutes at tt. The settled state does not depend on the amplitude, whose sources are off while it settles.
+    # The transistors run first, and the model runs start from the nodesets of the first one's settled start and at
+    # the gmin that its point needed: the analog part outside the core is the same in both, and on the model the
+    # settled start's transient, and from a gmin of 1e-15 S the transient fallback of op, each ran over 10 minutes
+    # at tt. The settled state does not depend on the amplitude, whose sources are off while it settles.
     runs, start = {}, None
     for name, wanted in (("transistors", args.transistors), ("model", args.model)):
         for vout_pp in sorted(set(wanted)):
@@ -281,7 +284,7 @@ def main(argv=None):
             runs[name, vout_pp] = thd(header, netlist, run, vout_pp, name == "model", vcm,
                                       start if name == "model" else None)
             if name == "transistors" and start is None:
-                start = run / "nodesets.inc"
+                start = run / "nodesets.inc", runs[name, vout_pp][1]["op_gmin_fs"] * 1e-15
     results = []
     for vout_pp in sorted(set(args.model) | set(args.transistors)):
         row = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vout_pp": vout_pp}
