@@ -18,76 +18,23 @@ Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes
 
 ## Results
 
-Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 0c822ad. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table; the pseudo-resistors and switches are simulated from their SPICE with junction areas, and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF OPEN: every row that failed is on the list of open items in signoff/pending, with its reason. cmrr and the two settle-baseline rows are the project's own rows and are missed. The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core. The four planted faults were each caught: the pair's n-well on VDD by LVS in signoff/core.toml, and the dropped inject and hold interlock, the cut start-up leg and the tail length typed as its unit count by the logic bench, the startup row and the OTA gain-bandwidth row in signoff/rudbioamp.toml.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |
-|---|---|---|---|---|---|---|---|---|
-| whole circuit in a transient at 1 kHz, typical corner | at least 25.7, at most 26.3 | 26.001 | dB | tt | 26.001 | 26.001 | met, extracted core | CI, 0c822ad |
-| whole circuit in a transient at 1 kHz | at least 25.7, at most 26.3 | 26.016 | dB | ff_hot | 25.997 | 26.016 | met, extracted core | CI, 0c822ad |
-| closed-loop gain at 1 kHz | at least 25.7, at most 26.3 | 26.008 | dB | ff_hot | 25.998 | 26.008 | met, extracted core | CI, 0c822ad |
-| closed-loop gain at 1 kHz, every mismatch sample | at least 25.7, at most 26.3 | 26.012 | dB | ff_hot sample 11 | 25.995 | 26.012 | met, extracted core | CI, 0c822ad |
-| THD at 0.8 Vpp output, 1 kHz, 4 pF load | at most -60 | -87.911 | dB | ss_cold cload=4p vout_pp=0.8 | -93.088 | -87.911 | met, extracted core | CI, 0c822ad |
-| input-referred noise, 1 Hz to 5 kHz, by .noise | at most 8 | 7.0175 | uVrms | ss_cold | 6.5952 | 7.0175 | met, extracted core | CI, 0c822ad |
-| loop phase margin on the closed loop, 1 pF and 4 pF loads | at least 60 | 72.394 | deg | ff_hot cload=4p | 72.394 | 82.242 | met, extracted core | CI, 0c822ad |
-| test-mode 100 mV step settled to 0.1% | at most 20 | 12.112 | us | ss_cold | 5.4678 | 12.112 | met, extracted core | CI, 0c822ad |
-| bias within 5% of final after a 10 us supply ramp | at most 50 | 15 | us | ss_cold | 14.4 | 15 | met, extracted core | CI, 0c822ad |
-| supply current | at most 45 | 7.4425 | uA | tt | 7.4425 | 7.4425 | met, extracted core | CI, 0c822ad |
-| model THD at 0.8 Vpp against the transistors, same corner | at most 3 | 0.9101 | dB | ss_cold | 0.33992 | 0.9101 | met, model and extracted core | CI, 0c822ad |
-| self-checking bench of the control logic | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus | CI, 0c822ad |
-| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, Icarus | CI, 0c822ad |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 4.382 | ns | tt | 4.382 | 4.382 | met, OpenROAD flow | CI, 0c822ad |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met, OpenROAD flow | CI, 0c822ad |
-| violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met, OpenROAD flow | CI, 0c822ad |
-| input-referred noise for 68 dB dynamic range at 0.8 Vpp | at most 5.5 | 7.0175 | uVrms | ss_cold | 6.5952 | 7.0175 | missed (stretch), extracted core | CI, 0c822ad |
-| THD at 0.4 Vpp output, 1 kHz, 4 pF load | at most -70 | -93.606 | dB | ss_cold cload=4p vout_pp=0.4 | -101.07 | -93.606 | met (stretch), extracted core | CI, 0c822ad |
-| OTA gain-bandwidth product fitted through the core's ports, 4 pF load | at least 1.95 | 2.0438 | MHz | ss_cold | 2.0438 | 3.6969 | met, fit on the extracted core | CI, 0c822ad |
-| OTA rising slew rate fitted through the core's ports, 4 pF load | at least 0.035 | 0.070296 | V/us | ss_cold | 0.070296 | 0.13494 | met, fit on the extracted core | CI, 0c822ad |
-| common-mode rejection at 50 Hz, electrodes through equal 1 kohm | at least 80 | 54.427 | dB | ff_hot | 54.427 | 80.882 | missed, extracted core | CI, 0c822ad |
-| common-mode rejection at 50 Hz, every mismatch sample | at least 70 | 74.13 | dB | tt sample 7 | 74.13 | 83.087 | met, extracted core | CI, 0c822ad |
-| OUT's largest excursion from VCM in the 10 us after the output hold opens, inputs quiet | at most 20 | 8.7461 | mV | ff_hot live=0 | 2.352 | 8.7461 | met, extracted core | CI, 0c822ad |
-| difference between the test step's rising and falling edges, 20 us after each | at most 0.2 | 0.0038 | mV | ss_cold | 0.0009 | 0.0038 | met, extracted core | CI, 0c822ad |
-| pseudo-resistor stack at +-10 mV, lowest polarity | at least 1000 | 1895.3 | Gohm | ff_hot | 1895.3 | 3.4161e+06 | met, SPICE | CI, 0c822ad |
-| OTA output current into the OUT hold during settle | at most 1 | 0.097294 | uA | ff_hot | 0.034721 | 0.097294 | met, fit on the extracted core | CI, 0c822ad |
-| OUT against VCM after the settle phase, inputs quiet and with a live input at release | at most 10 | 408.36 | mV | ff_hot live=1 | 0.23931 | 408.36 | missed, extracted core | CI, 0c822ad |
-| OUT against VCM after the settle phase, inputs quiet, every mismatch sample | at most 10 | 22.992 | mV | tt sample 1 | 1.1932 | 22.992 | missed, extracted core | CI, 0c822ad |
-| untrimmed output offset at DC, mean over the mismatch samples | at least -10, at most 10 | -1.4611 | mV | tt, mean of 20 samples | -1.4611 | 0.537 | met, extracted core | CI, 0c822ad |
-| untrimmed output offset at DC, standard deviation over the mismatch samples | at most 5 | 4.704 | mV | ss_cold, sigma of 20 samples | 0.7627 | 4.704 | met, extracted core | CI, 0c822ad |
+Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 4f8b398. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table. The feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes (8.8 um² a well), and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF with each stack as its resistance at tt, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF FAIL. The rows that failed are the specification's closed-loop gain over mismatch, which printed a gain at ff_hot in only 2 of its 20 samples because the other 18 found no point within the benches' 20 mV check, and, of the project's own rows, output_offset_mean and output_offset_sigma at ff_hot for the same cause, cmrr, cmrr_mismatch, the two settle-baseline rows, pumping, pseudo_res_noise and stack_leakage, each on the list. The model bench's three rows (model_thd, ota_gbw, ota_slew) also failed, at tt only, and are not on the list: the model's THD deck found no point at tt, which commit 2e7e954 fixed after this run by starting the model from the transistors' settled state and gmin. Its figures here come from the model bench alone on that commit (run M17 of the datasheet). The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core.
 
 The untrimmed output offset (OUT against VCM at DC, from the ac bench's operating point) over the 20 mismatch samples, per corner, from the same run:
 
 | Corner | Mean (mV) | Standard deviation (mV) | Least (mV) | Greatest (mV) | Without mismatch (mV) |
 |---|---|---|---|---|---|
-| tt | -1.46 | 2.19 | -6.58 | 2.24 | -0.84 |
-| ss_cold | 0.54 | 4.70 | -6.66 | 10.76 | -1.71 |
-| ff_hot | -0.27 | 0.76 | -1.73 | 0.99 | -0.55 |
+| tt | -0.85 | 0.55 | -1.72 | -0.01 | -0.96 |
+| ss_cold | -0.54 | 0.47 | -1.34 | 0.20 | -0.67 |
+| ff_hot | -41.66 | 637.70 | -799.59 | 741.03 | -1.77 |
 
-This version adds the settle sequence's fast-settle phase and the SETTLE pin to the control logic, the bias-set feedback stack (feedback_stack, hp_bias) as blocks that are not yet in the amplifier, and the pumping bench, which reads OUT's mean shift under 0.8 Vpp from one stack's I-V. CI on commit 8e77abf (`.ci/run` on a fresh clone with an empty HOME) ended with signoff/core.toml in SIGNOFF PASS and signoff/rudbioamp.toml in SIGNOFF OPEN, 25 of its 32 rows met, every failure on the list of open items. The rows that failed are cmrr, stack_leakage, pseudo_res_noise, the two settle-baseline rows, pumping and output_offset_sigma, the last at 5.50 mV at ss_cold against 5 mV (version 1 read 4.70 mV there), because at ss_cold gmin at 1e-13 S, not the pseudo-resistors, sets the summing nodes' DC level and the OTA's offset reaches OUT ten to fifteen times. Commit 8e77abf also cut CI's time (Design failures, CI over its time limit): the quiet settle case is read from the first sequence of live = 2, the 20 mismatch samples of settle_baseline_mismatch run the settle_mc bench, which drives the analog part through the logic's own output gates on the RTL's schedule and gave the settle bench's baselines sample by sample within 0.0011 mV (Clocked benches and the settle sequence, in doc/notes/clocked_benches.md), the function bench fits half a period of its sine, and the startup bench's EN run is a case of its own, judged by the new row enable_settle. These are the figures of that run for the rows and cases that this version adds or moves:
+At ff_hot 18 of the 20 samples found no point within the benches' 20 mV check, and 14 of them ended their gmin ladder near a rail, so that corner's offset figures are not the circuit's (open item gain_mismatch): at 70 C the elements' junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV.
 
-| Row or case | tt | ss_cold | ff_hot | Status | Run |
-|---|---|---|---|---|---|
-| OUT against VCM after the whole sequence, inputs quiet (mV), the first sequence of live = 2 | 1.82 | 0.24 | 8.53 | met, extracted core | CI, 8e77abf |
-| the same with a live input at release, live = 1 (mV) | 400.9 | 399.2 | 408.3 | missed, listed, extracted core | CI, 8e77abf |
-| the same after SETTLE following a 300 mV electrode step, live = 2 (mV) | 1.82 | 0.03 | 8.53 | met, extracted core | CI, 8e77abf |
-| the same over 20 mismatch samples at tt, inputs quiet, settle_mc bench (mV, magnitude) | 1.19 to 22.99 | | | missed, listed, extracted core | CI, 8e77abf |
-| release kick, inputs quiet (mV) | 3.23 | 2.35 | 8.75 | met, extracted core | CI, 8e77abf |
-| untrimmed output offset, standard deviation over 20 samples (mV) | 2.74 | 5.50 | 0.75 | missed at ss_cold, listed, extracted core | CI, 8e77abf |
-| OUT's mean shift under 0.8 Vpp, worse HPF setting (mV) | -34.7 | -40.0 | -26.7 | missed, listed, SPICE of one stack | CI, 8e77abf |
-| bias-set stack's conductance with its bias off (pS) | no point | no point | 0.0008 | listed, SPICE | CI, 8e77abf |
-| bias-set stack's noise at 1 Hz against 4kT G, HPF = 1 | 0.039 | 0.031 | 0.29 | missed, listed, SPICE | CI, 8e77abf |
-| startup, bias within 5% of final after the supply ramp (us) | 14.6 | 40 | 14.4 | met, extracted core | CI, 8e77abf |
-| enable_settle, the same after EN rises with the supplies up (us) | 5 | 28 | 4 | met, extracted core | CI, 8e77abf |
-| whole circuit in a transient at 1 kHz (dB), half period from 140 us | 26.001 | 25.998 | 26.016 | met, extracted core | CI, 8e77abf |
-| supply current in that run (uA) | 7.58 | 5.86 | 10.35 | met at tt (the row's corner), extracted core | CI, 8e77abf |
-
-Wired into the amplifier by runs/stack_wired.patch, outside CI, the stack met at tt the high-pass corners (0.106 Hz with HPF = 0 and 0.542 Hz with HPF = 1), the loop's margin with the fast path on, noise at both settings and the three settle-baseline cases (0.96 to 1.34 mV), and brought the offset's spread at ss_cold to 0.73 mV; 4 of 20 ss_cold mismatch samples still found no operating point, and neither did the noise analysis at ff_hot (Runs outside CI, The bias-set stack in the amplifier). It stays out of the amplifier until those points converge, so HPF is not connected. The startup figure at ss_cold is 40 us with the longer sequence, against 15 us in version 1.
+Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released (30 s, or 0.5 s in the benches with the control logic's transistors), and runs again with the end of that transient as nodesets. Each bench's own check accepts a point only within 20 mV of VCM on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
 
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 
-At ss_cold the points are solved with gmin at 1e-13 S, where gmin sets part of the summing nodes' DC level (open item op-gmin), so its spread is partly ngspice's.
-
-signoff adds a note to every bench of the whole amplifier that an operating point converged only by ngspice's transient fallback. That fallback, cut to 20 ns, is where ngspice goes when Newton, gmin stepping and source stepping all fail, at ss_cold for every bench and for the noise analysis's own point at every corner. Each bench's own check accepts a point only within 20 mV of VCM on sump, sumn, OUT and both pseudo-resistor midpoints and with the summing nodes within 5 mV of each other, and otherwise retries with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. In the logs read for this (the ac bench at ss_cold, the noise bench at tt and ff_hot), the fallback points were the attempts that the check rejected, and the accepted point came from gmin stepping at the larger gmin. The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own).
-
-Runs outside CI, on the same extracted core, are in doc/outside_ci.md: the nine corner crossings (`make crossings`), where every locked row is met and cmrr and settle_baseline miss as above; the timing reference of the control logic at a 1 ns step limit (`make timing-reference`), where every settle pulse is on the RTL's schedule; and the benches at tt with gmin raised to the values that the other corners need.
+Runs outside CI are in doc/outside_ci.md: the 70 C crossings of the ac, thd and wells benches with this version and the n-well area at which the 70 C rows still hold (2,640 um² a well), the bias-set stack's runs before it went into the amplifier, and version 1's runs: the nine corner crossings (`make crossings`), the timing reference of the control logic at a 1 ns step limit (`make timing-reference`), and the benches at tt with gmin raised.
 
 ## Set-up
 

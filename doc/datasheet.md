@@ -58,53 +58,56 @@ Every figure here assumes each element's n-well at 8.8 um² with 12.4 um of edge
 
 The figures come from three kinds of run, named in the last column:
 
-- CI: `.ci/run` on a fresh clone of commit 0c822ad with an empty HOME (`signoff run` on signoff/rudbioamp.toml and signoff/core.toml, 1125 s on 8 cores).
-- CI2: `.ci/run` on a fresh clone of commit 8e77abf with an empty HOME (5221 s on 8 cores), with this version's control logic and its longer settle sequence; the rows that name it changed with that sequence.
-- D1: `signoff sim signoff/rudbioamp.toml ac psrr --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/datasheet_ac` on commit f5f9531, whose circuits are those of 0c822ad. Supply rejection then had a bench of its own with no row, which CI left out. The cmrr bench now drives the supply in a third run and prints the same figures to the last digit at the three corners (`signoff sim signoff/rudbioamp.toml cmrr --corner tt,ss_cold,ff_hot --samples 0 -j 3`), so CI prints them too.
-- D2: the step bench with 10 mismatch samples a corner, named under the tester procedure.
+- CI: `.ci/run` on a fresh clone of commit 4f8b398 with an empty HOME (`signoff run` on signoff/rudbioamp.toml and signoff/core.toml, its wall time is in the README).
+- M17: `signoff sim signoff/rudbioamp.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_fix` on commit 2e7e954, which changed only the model bench after the CI commit, so that the model's THD runs start from the transistors' settled state and gmin. In CI the model bench of the commit before found no point for the model at tt (the transient fallback of its op stopped on a too-small time step).
+- D2: the step bench with 10 mismatch samples a corner on version 1's circuits, named under the tester procedure.
 
 "Extracted" means the drawn core (bias reference, OTA with R_C and Cc, capacitor array) from its extraction with wiring capacitance, inside the whole amplifier, where the feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes and the control logic as the kit's cells. signoff's own wording for these rows is "on the schematic", because those blocks are not drawn. "Model" is the OTA's Verilog-A model fitted at the same corner. Rows marked as the project's own are limits that we set ourselves (from the architecture's budgets or the tester's needs), the rest are the specification's. All figures are without mismatch unless a range over the 20 fixed-seed samples is given.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Closed-loop gain | 1 kHz, .ac | 26.000 dB | 25.998 dB | 26.008 dB | 25.7 to 26.3 dB | extracted | CI |
-| Closed-loop gain, mismatch | 1 kHz, 20 samples | 25.997 to 26.004 dB | 25.995 to 26.002 dB | 26.005 to 26.012 dB | 25.7 to 26.3 dB | extracted | CI |
-| Gain in a transient | 1 kHz, CLK running, sine fit over half a period after the settle sequence | 26.001 dB | 25.998 dB | 26.016 dB | 25.7 to 26.3 dB | extracted | CI2 |
-| THD | 0.8 Vpp at OUT, 1 kHz, 4 pF | -88.1 dB | -87.9 dB | -93.1 dB | -60 dB or less | extracted | CI |
-| THD (stretch) | 0.4 Vpp, 1 kHz, 4 pF | -94.6 dB | -93.6 dB | -101.1 dB | -70 dB or less | extracted | CI |
-| Input-referred noise | 1 Hz to 5 kHz, .noise | 6.73 uVrms | 7.02 uVrms | 6.60 uVrms | 8 uVrms or less | extracted | CI |
-| Input-referred noise (stretch) | same | 6.73 uVrms | 7.02 uVrms | 6.60 uVrms | 5.5 uVrms or less, missed | extracted | CI |
+| Closed-loop gain | 1 kHz, .ac | 26.001 dB | 25.999 dB | 26.009 dB | 25.7 to 26.3 dB | extracted | CI |
+| Closed-loop gain, mismatch | 1 kHz, 20 samples | 25.999 to 26.005 dB | 25.996 to 26.003 dB | 26.008 to 26.010 dB (2 of 20 samples) | 25.7 to 26.3 dB | extracted | CI |
+| Gain in a transient | 1 kHz, CLK running, sine fit over half a period after the settle sequence | 26.002 dB | 25.999 dB | 26.017 dB | 25.7 to 26.3 dB | extracted | CI |
+| THD | 0.8 Vpp at OUT, 1 kHz, 4 pF | -88.1 dB | -87.9 dB | -92.8 dB | -60 dB or less | extracted | CI |
+| THD (stretch) | 0.4 Vpp, 1 kHz, 4 pF | -94.6 dB | -93.6 dB | -100.7 dB | -70 dB or less | extracted | CI |
+| Input-referred noise | 1 Hz to 5 kHz, .noise, with the stacks' thermal noise | 6.83 uVrms | 7.08 uVrms | 6.62 uVrms | 8 uVrms or less | extracted | CI |
+| Input-referred noise (stretch) | same | 6.83 uVrms | 7.08 uVrms | 6.62 uVrms | 5.5 uVrms or less, missed | extracted | CI |
 | Loop phase margin | closed loop, 1 pF | 81.4 deg | 82.2 deg | 80.3 deg | 60 deg or more | extracted | CI |
 | Loop phase margin | closed loop, 4 pF | 74.4 deg | 76.1 deg | 72.4 deg | 60 deg or more | extracted | CI |
-| Loop crossover | 1 pF / 4 pF | 117.9 / 111.8 kHz | 88.0 / 84.0 kHz | 157.9 / 148.1 kHz | none | extracted | CI |
-| Test step settling | 100 mV on TSTEP, to 0.1%, worse edge | 7.68 us | 12.11 us | 5.47 us | 20 us or less | extracted | CI |
-| Start-up | bias within 5% of final after a 10 us supply ramp | 14.6 us | 40 us | 14.4 us | 50 us or less | extracted | CI2 |
-| Start-up after EN (project's own) | the same after EN rises, supplies up | 5 us | 28 us | 4 us | 50 us or less | extracted | CI2 |
-| Supply current | CLK at 1 MHz, 1 kHz signal | 7.58 uA | 5.86 uA | 10.35 uA | 45 uA or less at tt | extracted | CI2 |
-| High-pass corner | -3 dB below mid-band | 0.80 mHz | 1.75 mHz (gmin sets it) | 91.9 mHz | none | extracted | CI |
-| Low-pass corner | -3 dB above mid-band, 4 pF | 157.0 kHz | 113.4 kHz | 216.5 kHz | none | extracted | CI |
-| Supply rejection | VDD to OUT against the gain, 50 Hz | 109.4 dB | 87.9 dB | 91.1 dB | none | extracted | D1 |
-| Supply rejection | same, 1 kHz | 104.4 dB | 87.7 dB | 91.0 dB | none | extracted | D1 |
-| Common-mode rejection (project's own) | 50 Hz, electrodes through equal 1 kohm | 79.2 dB | 80.9 dB | 54.4 dB | 80 dB or more, missed at tt and ff_hot | extracted | CI |
-| Common-mode rejection, mismatch (project's own) | same, 20 samples | 74.1 to 83.1 dB | | | 70 dB or more at tt | extracted | CI |
-| Untrimmed output offset, mean (project's own) | OUT against VCM at DC, 20 samples | -1.46 mV | 0.54 mV | -0.27 mV | -10 to 10 mV | extracted | CI |
-| Untrimmed output offset, standard deviation (project's own) | same | 2.19 mV | 4.70 mV | 0.76 mV | 5 mV or less | extracted | CI |
-| Untrimmed output offset, no mismatch | same | -0.84 mV | -1.71 mV | -0.55 mV | none | extracted | CI |
-| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | 3.23 mV | 2.35 mV | 8.75 mV | 20 mV or less | extracted | CI |
-| OTA current into the OUT hold (project's own) | during settle | 0.051 uA | 0.035 uA | 0.097 uA | 1 uA or less | extracted | CI |
-| Baseline after settle (project's own) | OUT against VCM, inputs quiet | 1.82 mV | 0.24 mV | 8.53 mV | 10 mV or less | extracted | CI |
-| Baseline after settle (project's own) | +20 mV on the electrodes when settle opens | 400.9 mV | 399.2 mV | 408.4 mV | 10 mV or less, missed | extracted | CI |
-| Baseline after settle, mismatch (project's own) | inputs quiet, 20 samples | 1.19 to 22.99 mV | | | 10 mV or less, missed | extracted | CI |
-| Test step edges (project's own) | rising against falling edge, 20 us after each | 0.0009 mV | 0.0038 mV | 0.0033 mV | 0.2 mV or less | extracted | CI |
-| Pseudo-resistor (project's own) | stack at ±10 mV, lower polarity | 190,000 Gohm | 3,416,000 Gohm | 1,895 Gohm | 1,000 Gohm or more | SPICE | CI |
-| THD, model | 0.8 Vpp, 1 kHz, 4 pF | -88.5 dB | -88.8 dB | -93.7 dB | none | model | CI |
-| THD, model against transistors | difference from the THD row | 0.34 dB | 0.91 dB | 0.61 dB | 3 dB or less | model and extracted | CI |
-| OTA gain-bandwidth product (project's own) | fitted through the core's ports, 4 pF | 2.75 MHz | 2.04 MHz | 3.70 MHz | 1.95 MHz or more | extracted, fit | CI |
-| OTA slew rate, rising (project's own) | same | 0.095 V/us | 0.070 V/us | 0.135 V/us | 0.035 V/us or more | extracted, fit | CI |
-| OTA slew rate, falling | same | 2.27 V/us | 1.58 V/us | 3.33 V/us | none | extracted, fit | CI |
-| OTA DC gain | fitted at 0.8 V output | 11,380 | 10,536 | 11,662 | none | extracted, fit | CI |
+| Loop crossover | 1 pF / 4 pF | 118.0 / 111.7 kHz | 88.0 / 84.0 kHz | 157.9 / 148.1 kHz | none | extracted | CI |
+| Test step settling | 100 mV on TSTEP, to 0.1%, worse edge | 7.66 us | 12.08 us | 5.44 us | 20 us or less | extracted | CI |
+| Start-up | bias within 5% of final after a 10 us supply ramp | 14.65 us | 17.00 us | 14.51 us | 50 us or less | extracted | CI |
+| Start-up after EN (project's own) | the same after EN rises, supplies up | 6 us | 9 us | 5 us | 50 us or less | extracted | CI |
+| Supply current | CLK at 1 MHz, 1 kHz signal | 8.23 uA | 7.71 uA | 11.06 uA | 45 uA or less at tt | extracted | CI |
+| High-pass corner (project's own) | -3 dB below mid-band, HPF = 0 | 0.101 Hz | 0.073 Hz | 0.091 Hz | 0.05 to 0.2 Hz | extracted | CI |
+| High-pass corner, mismatch (project's own) | same, 20 samples | 0.058 to 0.145 Hz |  |  | 0.05 to 0.2 Hz at tt | extracted | CI |
+| Low-pass corner | -3 dB above mid-band, 4 pF | 157.1 kHz | 113.4 kHz | 216.5 kHz | none | extracted | CI |
+| Supply rejection | VDD to OUT against the gain, 50 Hz | 112.2 dB | 86.9 dB | 89.6 dB | none | extracted | CI |
+| Supply rejection | same, 1 kHz | 105.1 dB | 86.7 dB | 89.5 dB | none | extracted | CI |
+| Common-mode rejection (project's own) | 50 Hz, electrodes through equal 1 kohm | 78.5 dB | 80.9 dB | 54.8 dB | 80 dB or more, missed at tt and ff_hot | extracted | CI |
+| Common-mode rejection, mismatch (project's own) | same, 20 samples | 62.6 to 80.6 dB |  |  | 70 dB or more at tt, missed | extracted | CI |
+| Untrimmed output offset, mean (project's own) | OUT against VCM at DC, 20 samples | -0.85 mV | -0.54 mV | see below | -10 to 10 mV, missed at ff_hot | extracted | CI |
+| Untrimmed output offset, standard deviation (project's own) | same | 0.55 mV | 0.47 mV | see below | 5 mV or less, missed at ff_hot | extracted | CI |
+| Untrimmed output offset, no mismatch | same | -0.96 mV | -0.67 mV | -1.77 mV | none | extracted | CI |
+| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | no figure | 3.02 mV | 10.04 mV | 20 mV or less | extracted | CI |
+| OTA current into the OUT hold (project's own) | during settle, from a quiet start | no figure | 0.035 uA | 0.097 uA | 1 uA or less | extracted | CI |
+| Baseline after settle (project's own) | OUT against VCM, inputs quiet | no figure | 0.92 mV | 9.83 mV | 10 mV or less | extracted | CI |
+| Baseline after settle (project's own) | +20 mV on the electrodes when settle opens | 401.8 mV | no figure | no figure | 10 mV or less, missed | extracted | CI |
+| Baseline after settle, mismatch (project's own) | inputs quiet, 20 samples | 2.19 to 21.77 mV |  |  | 10 mV or less | extracted | CI |
+| Test step edges (project's own) | rising against falling edge, 20 us after each | 0.0006 mV | 0.0197 mV | 0.0018 mV | 0.2 mV or less | extracted | CI |
+| Feedback stack conductance | one stack at VCM, HPF = 0 / HPF = 1 | 0.71 / 3.60 pS | 0.57 / 2.84 pS | 0.58 / 4.25 pS | none | SPICE | CI |
+| Feedback stack noise (project's own) | at 1 Hz, HPF = 1, against 4kT G | 0.040 | 0.033 | 0.076 | 0.5 to 2, missed | SPICE | CI |
+| OUT's mean shift under 0.8 Vpp (project's own) | one stack's I-V, worse HPF setting | 32.0 mV | 39.2 mV | 22.3 mV | 10 mV or less, missed | SPICE | CI |
+| Summing nodes with the n-well diodes (project's own) | against VCM at the point / 60 s after the hard settle, gain at 1 kHz, gmin 1e-15 S |  |  | 3.45 / 2.96 mV, 26.009 dB | 20 mV or less, 25.7 to 26.3 dB, at ff_hot | extracted | CI |
+| THD, model | 0.8 Vpp, 1 kHz, 4 pF | -88.6 dB | -88.8 dB | -93.7 dB | none | model | M17 |
+| THD, model against transistors | difference from the THD row | 0.47 dB | 0.91 dB | 0.95 dB | 3 dB or less | model and extracted | M17 |
+| OTA gain-bandwidth product (project's own) | fitted through the core's ports, 4 pF | 2.75 MHz | 2.04 MHz | 3.70 MHz | 1.95 MHz or more | extracted, fit | M17 |
+| OTA slew rate, rising (project's own) | same | 0.095 V/us | 0.070 V/us | 0.135 V/us | 0.035 V/us or more | extracted, fit | M17 |
+| OTA slew rate, falling | same | 2.27 V/us | 1.58 V/us | 3.33 V/us | none | extracted, fit | M17 |
+| OTA DC gain | fitted at 0.8 V output | 11,380 | 10,536 | 11,662 | none | extracted, fit | M17 |
 
-At ss_cold every operating point is solved with gmin at 1e-13 S, and gmin, not the pseudo-resistors, then sets the high-pass corner. The true corner is lower there.
+At ff_hot 18 of the 20 mismatch samples found no point within the benches' 20 mV check, the operating point's or the ac analysis's own, so the gain over mismatch there comes from two samples and the offset rows there are not met: at 70 C the elements' p+ to n-well junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV (open item gain_mismatch). The clocked benches at tt solve their points with gmin at 1e-14 or 1e-13 S and print it (open item op-gmin). The stack leakage row (an off stack's conductance) printed no figure, because ngspice does not converge on a stack whose bias is off.
 
 The control logic is judged apart from the corners of the amplifier:
 
@@ -121,7 +124,7 @@ The control logic is judged apart from the corners of the amplifier:
 
 ![THD against output amplitude](plots/thd_amplitude.png)
 
-THD at 1 kHz into 4 pF against the output amplitude, from the OTA's Verilog-A model fitted at each corner (lines), with the extracted core's transistors at 0.4 and 1.2 Vpp (circles). It comes from `make thd-sweep JOBS=3` and `make thd-plot` on commit 888a052 (`signoff sim runs/thd_sweep.toml thd_sweep --samples 0 -j 3 --out build/thd_sweep --corner tt,ss_cold,ff_hot`), whose circuits are the ones of run CI. The figures are model figures except the spot checks.
+THD at 1 kHz into 4 pF against the output amplitude, from the OTA's Verilog-A model fitted at each corner (lines), with the extracted core's transistors at 0.4 and 1.2 Vpp (circles). It comes from `make thd-sweep JOBS=3` and `make thd-plot` on commit 888a052 (`signoff sim runs/thd_sweep.toml thd_sweep --samples 0 -j 3 --out build/thd_sweep --corner tt,ss_cold,ff_hot`), with version 1's pseudo-resistors; it has not been run again with the feedback stacks. The figures are model figures except the spot checks.
 
 | Output (Vpp) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
 |---|---|---|---|
@@ -141,13 +144,13 @@ The input-referred noise density of the extracted core from the noise bench's .n
 
 ![Loop gain and phase](plots/loop_gain_phase.png)
 
-The loop gain at the output on the closed loop, by Tian's double injection between the OTA's output and OUT, with the feedback network, the pseudo-resistors and a 1 pF or 4 pF load in place. The markers give the crossover and the phase margin.
+The loop gain at the output on the closed loop, by Tian's double injection between the OTA's output and OUT, with the feedback network and a 1 pF or 4 pF load in place. The markers give the crossover and the phase margin.
 
 ![Test step](plots/test_step.png)
 
 OUT in test mode at the three corners. TSTEP rises by 100 mV at 60 us and falls back at 100 us. The lower panels show the settling of each edge into its 0.1% band.
 
-The three plots above are made by `make plots` (python/plots.py from the noise, loop and step benches, outside CI), run on commit ad62331 with `signoff sim signoff/rudbioamp.toml noise loop step --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots`. The circuits of that commit are the ones of run CI.
+The three plots above are made by `make plots` (python/plots.py from the noise, loop and step benches, outside CI), run on commit ad62331 with `signoff sim signoff/rudbioamp.toml noise loop step --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots`. That commit has version 1's pseudo-resistors, and the plots have not been made again with the feedback stacks.
 
 ## Tester procedure
 

@@ -216,4 +216,8 @@ Fix: that bench takes each stack as its resistance at tt, 1.4 Tohm, which at the
 
 ## The model bench's THD deck over its time
 With the settled start in the THD deck, the model bench's run on the OTA model at tt was still in the settled start's transient after 22 minutes, near signoff's limit for the whole bench, while the same deck on the transistors takes about 10 minutes.
-Fix: the model bench runs the transistors first, and the model runs start from the nodesets that the transistors' settled start wrote, without a settled start of their own. The analog part outside the core is the same in both, and the settled state does not depend on the amplitude, whose sources are off while it settles.
+Fix: the model bench runs the transistors first, and the model runs start from the nodesets that the transistors' settled start wrote, without a settled start of their own, and at the gmin that the transistors' point needed. From those nodesets at 1e-15 S the model deck at tt still failed Newton, gmin and source stepping, and op's transient fallback ran for over 10 minutes; at the transistors' 1e-13 S op converged at once. The analog part outside the core is the same in both, and the settled state does not depend on the amplitude, whose sources are off while it settles.
+
+## Common-mode rejection over mismatch with a 0.1 Hz corner
+With the stacks in the amplifier, the cmrr bench's 20 mismatch samples at tt read 63.1 to 81.0 dB, 7 of them under the 70 dB of cmrr_mismatch, where version 1 read 74.1 dB at worst. Version 1's corner was near 1 mHz. With the stacks the corner is 0.06 to 0.15 Hz over the same samples, and at 50 Hz each stack's admittance is about f_low/50 Hz of its feedback capacitor's, so the spread between the two sides is a feedback mismatch of 0.1 to 0.2%, which turns the electrodes' common mode into a difference.
+Not fixed: the row stays listed. Matched stacks (their spread is that of the followers' and sinks' Vgs) or a lower corner would close it.
