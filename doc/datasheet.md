@@ -90,11 +90,11 @@ The figures come from three kinds of run, named in the last column:
 | Untrimmed output offset, mean (project's own) | OUT against VCM at DC, 20 samples | -0.85 mV | -0.54 mV | see below | -10 to 10 mV, missed at ff_hot | extracted | CI |
 | Untrimmed output offset, standard deviation (project's own) | same | 0.55 mV | 0.47 mV | see below | 5 mV or less, missed at ff_hot | extracted | CI |
 | Untrimmed output offset, no mismatch | same | -0.96 mV | -0.67 mV | -1.77 mV | none | extracted | CI |
-| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | no figure | 3.02 mV | 10.04 mV | 20 mV or less | extracted | CI |
-| OTA current into the OUT hold (project's own) | during settle, from a quiet start | no figure | 0.035 uA | 0.097 uA | 1 uA or less | extracted | CI |
-| Baseline after settle (project's own) | OUT against VCM, inputs quiet | no figure | 0.92 mV | 9.83 mV | 10 mV or less | extracted | CI |
-| Baseline after settle (project's own) | +20 mV on the electrodes when settle opens | 401.8 mV | no figure | no figure | 10 mV or less, missed | extracted | CI |
-| Baseline after settle, mismatch (project's own) | inputs quiet, 20 samples | 2.19 to 21.77 mV |  |  | 10 mV or less | extracted | CI |
+| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | 4.12 mV | 3.02 mV | 10.04 mV | 20 mV or less | extracted | CI |
+| OTA current into the OUT hold (project's own) | during settle, from a quiet start | 0.051 uA | 0.035 uA | 0.097 uA | 1 uA or less | extracted | CI |
+| Baseline after settle (project's own) | OUT against VCM, inputs quiet | 2.72 mV | 0.92 mV | 9.83 mV | 10 mV or less | extracted | CI |
+| Baseline after settle (project's own) | +20 mV on the electrodes when settle opens | 401.8 mV | 399.9 mV | 409.8 mV | 10 mV or less, missed | extracted | CI |
+| Baseline after settle, mismatch (project's own) | inputs quiet, 20 samples | 1.46 to 21.77 mV |  |  | 10 mV or less, missed | extracted | CI |
 | Test step edges (project's own) | rising against falling edge, 20 us after each | 0.0006 mV | 0.0197 mV | 0.0018 mV | 0.2 mV or less | extracted | CI |
 | Feedback stack conductance | one stack at VCM, HPF = 0 / HPF = 1 | 0.71 / 3.60 pS | 0.57 / 2.84 pS | 0.58 / 4.25 pS | none | SPICE | CI |
 | Feedback stack noise (project's own) | at 1 Hz, HPF = 1, against 4kT G | 0.040 | 0.033 | 0.076 | 0.5 to 2, missed | SPICE | CI |
