@@ -18,7 +18,7 @@ Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes
 
 ## Results
 
-Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 4f8b398. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table. The feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes (8.8 um² a well), and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF with each stack as its resistance at tt, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF FAIL. The rows that failed are the specification's closed-loop gain over mismatch, which printed a gain at ff_hot in only 2 of its 20 samples because the other 18 found no point within the benches' 20 mV check, and, of the project's own rows, output_offset_mean and output_offset_sigma at ff_hot for the same cause, cmrr, cmrr_mismatch, the two settle-baseline rows, pumping, pseudo_res_noise and stack_leakage, each on the list. The model bench's three rows (model_thd, ota_gbw, ota_slew) also failed, at tt only, and are not on the list: the model's THD deck found no point at tt, which commit 2e7e954 fixed after this run by starting the model from the transistors' settled state and gmin. Its figures here come from the model bench alone on that commit (run M17 of the datasheet). The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core.
+Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 4f8b398. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table. The feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes (8.8 um² a well), and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF with each stack as its resistance at tt, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF FAIL. The rows that failed are the specification's closed-loop gain over mismatch, which printed a gain at ff_hot in only 2 of its 20 samples because the other 18 found no point within the benches' 20 mV check, and, of the project's own rows, output_offset_mean and output_offset_sigma at ff_hot for the same cause, cmrr, cmrr_mismatch, the two settle-baseline rows, pumping, pseudo_res_noise and stack_leakage, each on the list. The model bench's three rows (model_thd, ota_gbw, ota_slew) also failed, at tt only, and are not on the list: the model's THD deck found no point at tt, which commit 2e7e954 fixed after this run by starting the model from the transistors' settled state and gmin. Its figures here come from the model bench alone on that commit (run M17 of the datasheet). The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core. Of the planted faults, the pair's n-well on VDD was caught by LVS in signoff/core.toml, and the dropped inject and hold interlock, fast left on and the cut start-up leg by the logic bench and the startup row. The tail length typed as its unit count read 0.59 to 1.15 MHz on the OTA gain-bandwidth row, but signoff could not count it as caught, because that row also failed without the fault at tt, for the model bench's failure above; on 2e7e954 the row is met at every corner without the fault (M17).
 
 The untrimmed output offset (OUT against VCM at DC, from the ac bench's operating point) over the 20 mismatch samples, per corner, from the same run:
 
@@ -53,7 +53,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 5221 s (87 minutes) for commit 8e77abf, and 4747 s (79 minutes; spec check 3451 s, faults 1125 s) for e018e70, whose changes after it are documents and open items only, both configurations and the planted faults included, as .ci/run measured and printed it, against 8202 s for bf8527e, which the hosting stopped at its limit of 7200 s, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). Of that run, the spec check of the whole amplifier took 3797 s and the four planted faults 1246 s, most of it the start-up fault's supply-ramp run at each corner, two corners at a time. The spec check's runs took about 26,600 s of wall time between them (file times of each run folder), nearly all of it transients of the whole circuit with CLK running: the function bench 6,200 s (1,900 to 2,200 s a corner), the settle bench 5,500 s (live = 2 about 1,200 s a corner), the startup bench 4,100 s, the ac bench's 63 runs 3,800 s and the step bench 2,600 s, against 310 s for the 20 samples of settle_mc. The settle bench's runs started last, about 40 minutes in, and its last run ended the spec check with one core busy. The rest of this paragraph is version 1's. The spec check of the whole amplifier took 779 s of it and the faults 289 s. The function bench runs 1.06 ms of the whole circuit with CLK running, the reset-release settle pulse and one whole 1 kHz cycle from 60 us for its sine fit (552 s at tt, run alone with `signoff sim signoff/rudbioamp.toml function --corner tt --samples 0 -j 1`).
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 4792 s (79 minutes) for commit 4f8b398, both configurations and the planted faults included, as .ci/run measured and printed it, against 4747 s for e018e70, 5221 s for 8e77abf, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). Nearly all of it is transients of the whole circuit with CLK running (the function bench takes 1,900 to 2,200 s a corner), and every bench of the whole amplifier now runs its settled start first.
 
 ## Layout of the tree
 
