@@ -50,7 +50,7 @@ Cload out vss 4p
 .include op_start.inc
 
 .control
-set settled_time = 0.5
+set settled_gates
 .include settled_start.inc
 .include op_check.inc
 if $op_good = 0

@@ -8,10 +8,10 @@ rudbioamp settle phase, hold current and output baseline
 * CASES
 * With live = 1 the electrodes carry +20 mV (the peak of a full-scale input) while settle starts,
 * and return to VCM during the fast phase. With live = 2 they sit at VCM through the sequence after
-* reset release, which gives the quiet case, then INP steps by 300 mV at 130 us and the SETTLE pin
-* starts a second sequence 3 us later. The quiet case, first simulated alone as live = 0, is the
-* first 130 us of live = 2, so it is read there and not simulated twice; live = 0 still runs it
-* alone, outside the rows.
+* reset release, which gives the quiet case, then INP steps up by 300 mV at 130 us, which rails OUT
+* high, and the SETTLE pin starts a second sequence 3 us later. No case steps INP down. The
+* quiet case, first simulated alone as live = 0, is the first 130 us of live = 2, so it is read
+* there and not simulated twice; live = 0 still runs it alone, outside the rows.
 .param live_in={live == 1 ? 20m : 0}
 .param jump={live == 2 ? 0.3 : 0}
 .param jump_at=130u
@@ -64,7 +64,7 @@ Cload out vss 4p
 .include op_start.inc
 
 .control
-set settled_time = 0.5
+set settled_gates
 .include settled_start.inc
 .include op_check.inc
 if $op_good = 0

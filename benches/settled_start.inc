@@ -13,30 +13,57 @@
 * parameter that drives settle_q and settle_out_q, and its file name in settled_deck where it is not
 * signoff's run.sp.
 *
-* In the decks with the control logic's transistors the second pass is 0.5 s (settled_time),
-* because there ngspice's step stays under 30 ms: 2 s took 3 minutes at tt, so 30 s would take 45.
-* From its end op converged at the deck's gmin in most runs at ss_cold and ff_hot, while at tt
-* op_check's ladder raised gmin to 1e-14 or 1e-13 S, and every run prints the gmin it used. After
-* 50 ms the step and startup benches at tt found no point at any gmin.
+* HELD PASSES ON THE OUTPUT GATES
+* A deck with the control logic's transistors (held_dut.inc) sets settled_gates. Its two held passes
+* then run on the analog part with the logic's output gates alone, as the ac bench does, with each
+* flip-flop at its reset value, which is where the logic sits in those passes (RST_N low, CLK
+* still): the settled start writes a held_amplifier of those gates (held_gates.inc) and loads it
+* ahead of the deck, whose own held_amplifier ngspice then ignores as a redefinition. With the
+* flip-flops' transistors in the held passes ngspice's step stays under 30 ms, so that 30 s would
+* take about 45 minutes at tt, and after a shorter settle op_check's ladder has more to do there
+* (Runs outside CI, Run times at the typical corner). The third pass is the deck itself, with the
+* whole logic.
 if $?settled_pass
 else
   if $?settled_deck
   else
     set settled_deck = run.sp
   end
-  alterparam held=1
-  reset
   if $?settled_held
+    * The second pass's deck holds held = 1 from its own last line (below), so it needs no reset.
     set settled_pass
     optran 1 1 1 100n 10u 0
     option method=trap
     option gmin=$gmin
-    if $?settled_time
-    else
-      set settled_time = 30
-    end
-    tran 1u $settled_time 0 1
+    tran 1u 30 0 1
   else
+    if $?settled_gates
+      * The held deck on the output gates is loaded here; its own run of this file goes on below.
+      if $?settled_gates_loaded
+      else
+        set settled_gates_loaded
+        echo "* the analog part with the control logic's output gates at their reset state" > held_gates.inc
+        echo ".subckt held_amplifier vdd vss inp inn vcm tstep en en_logic mode clk rst_n hpf settle_pin out" >> held_gates.inc
+        echo "XOPEN vdd vss inp inn vcm tstep en hpf park inject hold settle settle_out fast out out rudbioamp_open" >> held_gates.inc
+        echo "XGS vss en_logic vss vss vdd vdd settle ext_nand2b_1" >> held_gates.inc
+        echo "XGO vss en_logic vss vss vdd vdd settle_out ext_nand2b_1" >> held_gates.inc
+        echo "XGF en_logic vss vss vss vdd vdd fast ext_and2_0" >> held_gates.inc
+        echo "XGP inject vss vss vdd vdd park ext_buf_2" >> held_gates.inc
+        echo "XGI vdd vss vss vdd vdd inject ext_clkinv_1" >> held_gates.inc
+        echo "XGH vss vss vss vdd vdd hold ext_clkinv_1" >> held_gates.inc
+        echo ".ends" >> held_gates.inc
+        echo "rudbioamp, held, on the control logic's output gates" > settled.sp
+        echo ".include held_gates.inc" >> settled.sp
+        echo ".include $settled_deck" >> settled.sp
+        echo ".param held=1" >> settled.sp
+        remcirc
+        source settled.sp
+        quit
+      end
+    else
+      alterparam held=1
+      reset
+    end
     set settled_held
     optran 0 0 0 1n 1u 0
     option gmin=$gmin
@@ -91,8 +118,21 @@ else
     echo ".nodeset v($settled_name)=$&settled_value" >> nodesets.inc
   end
   echo "rudbioamp, from the settled start" > settled.sp
+  if $?settled_gates
+    if $?settled_pass
+    else
+      echo ".include held_gates.inc" >> settled.sp
+    end
+  end
   echo ".include $settled_deck" >> settled.sp
   echo ".include nodesets.inc" >> settled.sp
+  if $?settled_pass
+  else
+    echo ".param held=1" >> settled.sp
+  end
+  * ngspice keeps every circuit it has loaded, about 1.1 GB each with the logic's transistors, so
+  * the pass's own circuit is removed before the next is loaded.
+  remcirc
   source settled.sp
   quit
 end

@@ -47,7 +47,7 @@ Cload out vss 4p
 .include op_start.inc
 
 .control
-set settled_time = 0.5
+set settled_gates
 .include settled_start.inc
 * operating point of the normal state, with every source at its final value: the EN run's own
 * sources hold EN low at time 0, so its reference point is found with ramp = 1. The case is kept in

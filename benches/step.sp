@@ -47,7 +47,7 @@ Cload out vss {cload}
 .include op_start.inc
 
 .control
-set settled_time = 0.5
+set settled_gates
 .include settled_start.inc
 .include op_check.inc
 if $op_good = 0

@@ -15,28 +15,25 @@ Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 
 * PINS
-* CLK is stopped and RST_N held low, because every clock edge is a breakpoint.
-Vrst rst_src 0 0
-Rrst rst_src rst_n 1k
-Vclk clk_src 0 0
-Rclk clk_src clk 1k
+* The control logic runs no clock here, so the analog part is driven through the logic's output
+* gates (ctrl_gates.inc), as in the ac bench, with each flip-flop at its reset value, the normal
+* state; held = 1 gives the hard settle, released at 100 us, for the settled start.
 Ven en_src 0 {vdd}
 Ren en_src en 1k
-Vhold en_src en_hold pwl(0 {vdd*held} 100u {vdd*held} 100.1u 0)
-Renl en_hold en_logic 1k
-Vmode mode_src 0 0
-Rmode mode_src mode 1k
 Vhpf hpf_src 0 {hpf*vdd}
 Rhpf hpf_src hpf 1k
-Vsp sp_src 0 0
-Rsp sp_src settle_pin 1k
 Vts ts_src 0 {vcm}
 Rts ts_src tstep 1k
+.param release=100u
+Vsq settle_q 0 pwl(0 {held*vdd} {release} {held*vdd} {release+0.1n} 0)
+Vsoq settle_out_q 0 pwl(0 {held*vdd} {release+1u} {held*vdd} {release+1u+0.1n} 0)
+Vfq fast_q 0 0
 
 * LOAD
 Cload out vss {cload}
 
-.include held_dut.inc
+.include ctrl_gates.inc
+XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q out out ctrl_gates_dut
 .include op_start.inc
 
 * LINEAR REFERENCE
@@ -46,7 +43,6 @@ Rlin lin_src lin 100k
 Clin lin 0 100p
 
 .control
-set settled_time = 0.5
 .include settled_start.inc
 * SPARSE, not KLU: at ss_cold KLU misses the analysis's own point of the feedback stacks, which
 * SPARSE finds from the same start.

@@ -199,7 +199,7 @@ The plan for version 2 was reviewed before design work (findings V1 to V5). The 
      - A biased element passes at most about 2 UT G, so a fast path of such elements slewed a 0.4 pC error away over hundreds of microseconds, and SETTLE after a 300 mV electrode step needed milliseconds.
      - blocker
      - SETTLE runs the whole sequence (hard, then fast). The fast path is a separate lvt device in each half-element, with its gate on a second follower of the element's middle, so its Vsg holds over the swing and six elements share 0.4 V.
-     - ``settle_baseline`` with ``live`` 1 (the input returns 20 mV during the fast phase) and ``live`` 2 (SETTLE after a 300 mV step), which meet their limit only once the fast path is connected.
+     - ``settle_baseline`` with ``live`` 1 (the input returns 20 mV during the fast phase) and ``live`` 2 (SETTLE after a 300 mV step up on INP), which meet their limit only once the fast path is connected.
    * - V2
      - An off parallel element's junctions leaked 0.65 to 2 pS at ff_hot against 0.31 pS for 0.05 Hz.
      - major

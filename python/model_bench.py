@@ -261,6 +261,8 @@ def main(argv=None):
     parser.add_argument("--model", type=amplitudes, default=[0.8], help="output amplitudes (Vpp) run on the model")
     parser.add_argument("--transistors", type=amplitudes, default=[0.8], help="output amplitudes (Vpp) run on the transistors")
     parser.add_argument("--csv", help="table of THD against amplitude, written in the run folder")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="print the fit's figures and run no THD deck (the model_fit bench)")
     args = parser.parse_args(argv)
 
     try:
@@ -273,6 +275,9 @@ def main(argv=None):
 
     fit = fit_ota(header, netlist, folder / "ota", vcm)
     (folder / "ota_fit.spice").write_text(model_card(fit, vcm))
+    if args.fit_only:
+        waveform.emit(figures(fit))
+        return
     # The transistors run first, and the model runs start from the nodesets of the first one's settled start and at
     # the gmin that its point needed: the analog part outside the core is the same in both, and on the model the
     # settled start's transient, and from a gmin of 1e-15 S the transient fallback of op, each ran over 10 minutes

@@ -1,6 +1,6 @@
 # rudbioamp
 
-rudbioamp is a capacitively coupled biopotential front end for a wearable ECG and EEG patch, in sky130A with 1.8 V devices only. It gives a closed-loop gain of 20 (26.0 dB) with under 8 uVrms of input noise from 1 Hz to 5 kHz, and drives 0.8 Vpp around the system's 0.8 V common mode into an ADC's 4 pF sampling capacitor. A test mode lets a production tester check the gain path from pins. The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
+rudbioamp is a capacitively coupled biopotential front end for a wearable ECG and EEG patch, in sky130A with 1.8 V devices only. It gives a closed-loop gain of 20 (26.0 dB) with under 8 uVrms of input noise from 1 Hz to 5 kHz, and drives 0.8 Vpp around the system's 0.8 V common mode into a fixed 4 pF, the size of an ADC's sampling capacitor (datasheet, Driving a sampling ADC). A test mode lets a production tester check the gain path from pins. The supply range is 1.62 to 1.98 V and the temperature range 0 to 70 C.
 
 Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes the loop through 1 pF. A beta-multiplier reference in weak inversion biases the OTA, and its resistor and the OTA's nulling resistor are cut from one res_high_po unit, with the second-stage transistor a copy of the reference's unit transistor. The compensation zero then stays near 1/Gm2 over process and temperature, and the phase margin is measured on the closed loop with Tian's double injection, with the feedback network and the load in place. Bias-set feedback stacks (cells feedback_stack and hp_bias), six elements of weak-inversion PMOS pseudo-resistors in series with their gates and n-wells driven from each element's middle node, hold the summing nodes at DC and set the high-pass corner near 0.1 Hz. A settle sequence run by the control logic puts the summing nodes and OUT back at VCM after power-up, enable, every mode change and a rising edge on the SETTLE pin, with a fast-settle phase after the hard settle. The stacks' fast path for that phase and the corner selected by HPF are built in hp_bias, but its HPF, settle and fast inputs are tied low in this release, so HPF is not connected yet.
 
@@ -30,7 +30,7 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 
 At ff_hot 18 of the 20 samples found no point within the benches' 20 mV check, and 14 of them ended their gmin ladder near a rail, so that corner's offset figures are not the circuit's (open item gain_mismatch): at 70 C the elements' junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV.
 
-Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released (30 s, or 0.5 s in the benches with the control logic's transistors), and runs again with the end of that transient as nodesets. Each bench's own check accepts a point only within 20 mV of VCM on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
+Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released for 30 s, and runs again with the end of that transient as nodesets; in the benches with the control logic's transistors these two held passes run on the analog part with the logic's output gates alone, at the flip-flops' reset values, where the logic sits while they run. Each bench's own check accepts a point only within 20 mV of VCM on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
 
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 
@@ -53,7 +53,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 4792 s (79 minutes) for commit 4f8b398, both configurations and the planted faults included, as .ci/run measured and printed it, against 4747 s for e018e70, 5221 s for 8e77abf, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). Nearly all of it is transients of the whole circuit with CLK running (the function bench takes 1,900 to 2,200 s a corner), and every bench of the whole amplifier now runs its settled start first.
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 4792 s (79 minutes) for commit 4f8b398, both configurations and the planted faults included, as .ci/run measured and printed it, against 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). The hosting's CI stopped at its limit of 7200 s on d6c52fe and on 579bb20, and on a machine with 8 cores at 2.0 GHz the spec check of signoff/rudbioamp.toml alone took 10,476 s on 89643d5, with the runs at tt of the thd, settle and startup benches past their time-outs. Since b4a75e6 the held passes of the benches with the control logic's transistors run on the logic's output gates, the thd deck runs on them throughout, and the OTA's fit is the model_fit bench, so that the planted tail-length fault runs no THD deck; since 98c3010 each run holds one circuit at a time, about 1.2 GB, where the CI run on b4a75e6 had ngspice runs killed for memory at 3.6 GB (Design failures, CI over its time limit at the typical corner, and Runs killed for memory after the held passes moved to the output gates). On 98c3010 the spec check of signoff/rudbioamp.toml took 5710 s on the machine with 8 cores at 2.0 GHz (run C21 in the datasheet), and ended OPEN, every failure on signoff/pending. What takes the time now is the whole circuit's transients with CLK running and, at tt, op_check's failed attempts before it raises gmin (open item op-gmin). The benches whose runs took over 30 minutes in CI on 89643d5 have longer time-outs (signoff/rudbioamp.toml): 120 minutes for the function, startup and settle benches and 90 for step.
 
 ## Layout of the tree
 

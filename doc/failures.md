@@ -221,3 +221,12 @@ Fix: the model bench runs the transistors first, and the model runs start from t
 ## Common-mode rejection over mismatch with a 0.1 Hz corner
 With the stacks in the amplifier, the cmrr bench's 20 mismatch samples at tt read 63.1 to 81.0 dB, 7 of them under the 70 dB of cmrr_mismatch, where version 1 read 74.1 dB at worst. Version 1's corner was near 1 mHz. With the stacks the corner is 0.06 to 0.15 Hz over the same samples, and at 50 Hz each stack's admittance is about f_low/50 Hz of its feedback capacitor's, so the spread between the two sides is a feedback mismatch of 0.1 to 0.2%, which turns the electrodes' common mode into a difference.
 Not fixed: the row stays listed. Matched stacks (their spread is that of the followers' and sinks' Vgs) or a lower corner would close it.
+
+## CI over its time limit at the typical corner
+The hosting's CI on d6c52fe and on 579bb20 was stopped at its limit of 7200 s; on a machine with 8 cores at 2.0 GHz signoff/rudbioamp.toml's spec check alone took 10,476 s on 89643d5, and at tt the thd, settle and startup benches still ran past their time-outs. Two things made the runs at tt long (Runs outside CI, Run times at the typical corner, P7 to P9). The held passes of the settled start ran on the whole circuit, where the flip-flops' transistors kept ngspice's step under 30 ms, so they settled only 0.5 s, and even so took 9 minutes at tt. From that short settle op_check's ladder failed three or four attempts at tt, about 6 minutes each, before it found a point at 1e-14 or 1e-13 S: inside nine of the logic's flip-flops two nodes each lie between devices that are both off, held only by leakage (0.49 V at 1e-15 S, 1 nV at 1e-12 S), and the logic alone found no point at 1e-15 S at tt by Newton, gmin or source stepping. The thd deck, which runs no clock, and the model bench's THD decks carried the flip-flops' transistors as well. The statement that a load takes 60 to 90 s came from a deck loaded without signoff's ngspice settings (P4); in signoff's runs it takes about 8 s (P6).
+Fix: the held passes run on the analog part with the logic's output gates alone at their reset values (benches/settled_start.inc, held_gates.inc), where 30 s of settling takes about a minute; the thd deck runs on the output gates throughout, as the ac bench does; the OTA's fit is a bench of its own (model_fit), so that the planted tail-length fault runs only the fit (b4a75e6). The thd bench at tt then took 3 minutes for both amplitudes, and printed -88.09 and -94.61 dB at 1e-15 S, the datasheet's figures (P10). op_check with KLU was tried and left out: it failed more attempts than SPARSE (P9).
+Not fixed: op_check's ladder at tt in the benches with the logic's transistors (open item op-gmin), and the 30 minutes that the architecture asks for CI (open item ci-wall-time).
+
+## Runs killed for memory after the held passes moved to the output gates
+In the CI run on b4a75e6 (.ci/run on a fresh clone, on the machine with 8 cores and 23 GB) the kernel killed ten ngspice runs for memory, among them the step, settle and startup runs, each at about 3.6 GB, and the run was stopped there. ngspice keeps every circuit it has loaded, and each run of a clocked bench then loaded four: the deck with the logic's transistors (about 1.1 GB), the two held passes on the output gates and the deck again for the third pass; eight such runs need more than the machine has. On 89643d5 a run held three and about 2.3 GB.
+Fix: the settled start removes each pass's circuit (remcirc) before it loads the next (98c3010); the step deck at tt then held 1.2 GB through its third pass, and the ac bench at tt printed the same figures as before to the last digit.

@@ -31,7 +31,7 @@ The servo and the loop's divider are ideal sources. They stand in for the feedba
 
 ## THD against the transistors
 
-The model bench (`signoff sim signoff/rudbioamp.toml model --corner CORNER`, and in CI) runs the project's THD deck, benches/thd.sp, twice: once on the extracted core, and once with model/core_model.spice in its place, which holds the fitted OTA and the schematic capacitor array. Both runs use the same pseudo-resistors, switches and control logic, the same operating-point check and python/spectrum.py over the last 4 of 6 periods, as the thd bench does. thd_delta_db is the magnitude of the difference, and the locked row model_thd holds it to 3 dB.
+The model_fit bench (`signoff sim signoff/rudbioamp.toml model_fit --corner CORNER`, and in CI) runs only the fit below and prints its figures, for the rows ota_gbw and ota_slew and the planted fault. The model bench (`signoff sim signoff/rudbioamp.toml model --corner CORNER`, and in CI) fits the OTA the same way, then runs the project's THD deck, benches/thd.sp, twice: once on the extracted core, and once with model/core_model.spice in its place, which holds the fitted OTA and the schematic capacitor array. Both runs use the same feedback stacks, switches and control logic's output gates, the same operating-point check and python/spectrum.py over the last 4 of 6 periods, as the thd bench does. thd_delta_db is the magnitude of the difference, and the locked row model_thd holds it to 3 dB.
 
 The THD deck checks the operating point of its own op, but its transient solves a point of its own afterwards. The bench therefore also checks that OUT's mean over the analysed periods is within 20 mV of VCM, and otherwise runs the deck again from a gmin ten times larger, up to 1e-12 S. Each figure prints the gmin that its point was solved at (model_gmin_fs, transistors_gmin_fs).
 

@@ -110,6 +110,25 @@ The 1e-15 S column is run G at 1e-15 S for the small-signal benches; for settle,
 
 Every row that is met moves by less than a tenth of its margin except the output offset, which moves 0.96 mV against 0.92 mV, and not in step with gmin: 1e-12 S puts it back within 0.1 mV of the 1e-15 S figure. ngspice places these floating nodes only to a millivolt or so (the operating-point check's note has two converged points 3 mV apart at tt), and the offset is read from one such point. CMRR, which is missed, moves by 0.5 dB. The high-pass corner follows gmin, so it is not the pseudo-resistors' wherever a bench used more than 1e-15 S, and no document quotes it as theirs. The open item op-gmin stays listed with this evidence.
 
+### Run times at the typical corner
+
+Runs made on a machine with 8 cores at 2.0 GHz to find why the runs at tt ran past their time-outs in CI (open items ci-wall-time and op-gmin): P1 to P4 on d6c52fe, P5 on the working tree that became 89643d5, P6 to P9 on copies of the step deck at tt that the CI run on 89643d5 wrote (the same benches as 579bb20), and P10 on the working tree that became b4a75e6. P2 to P4 and P6 to P9 ran in a scratch folder, edited as the table says; each was one ngspice process with at most seven others on the machine.
+
+| Run | What was run | What it gave |
+|---|---|---|
+| P1 | `signoff sim signoff/rudbioamp.toml step --corner tt --samples 0 -j 1 --out build/prof_step`, alone on the machine | ran past its 30 minutes (30 min 10 s); the held state's op and the settled transient took 4 minutes together, op_check's ladder about 10.5 minutes (three failed attempts, then the point at 1e-14 S), and the 220 us transient had not ended after 15 minutes |
+| P2 | P1's third pass alone, from its nodesets, the transient cut to 20 us, `rusage all` | the ladder ended at 1e-13 S after 13 minutes; 20 us took 77 s: 2,797 time points, 9,880 iterations, 44 s of it loading the devices; the same with ngspice's default trtol of 7, 53 s and 1,704 points |
+| P3 | P2's point with `option itl1=1000`; with nodesets on all 571 nodes that `wrnodev` wrote at the end of the settled transient; with `option pivtol=1e-18`; with `option vntol=1e-5`; the step deck and the thd deck at tt | in each, op at 1e-15 S failed its first route and ngspice went on to gmin stepping, which failed where the run was let go on (every node's nodeset; pivtol on the step deck); the runs were stopped there |
+| P4 | the step deck loaded with no analysis, `rusage all`, without the ngspice settings that signoff gives its runs | 87 s a load, 86.7 s of it subcircuit and parameter expansion of 340,024 lines; 24 s and 179,873 lines without the control logic's transistors |
+| P5 | `signoff sim signoff/rudbioamp.toml ac --corner tt --samples 0 -j 1 --out build/chk_ac` on 89643d5's working tree, whose settled start no longer reloads the circuit in its second pass | op_error_mv 0.960884, gain 26.00145 dB, f_low 0.1008698 Hz: the CI run on d6bc80d's figures to the last digit |
+| P6 | P4's load with the .spiceinit that signoff writes for its runs (ngbehavior=hsa, ng_nomodcheck) | 7.8 s a load (8.2 s with ngbehavior=hs alone), against 80 s without; every signoff run's log names the hs and a modes, so in CI a load takes seconds and P4 does not describe CI |
+| P7 | the step deck of the CI run at tt as signoff ran it, each line of its log stamped with the time | the held passes took 9 minutes: the second pass's own op failed Newton, gmin and source stepping (5 minutes) before its transient op, and its 0.5 s transient took 2 minutes; op_check's ladder took 14.7 minutes, about 6 minutes for each of its three failed attempts at 1e-15 and 1e-14 S (the first Newton 64 s, dynamic gmin stepping 88 s, true gmin stepping 50 to 80 s, source stepping 130 s, the 20 ns transient 18 s), and found the point at 1e-14 S by true gmin stepping; the analysis's own op took 1.3 minutes |
+| P8 | the control logic alone (rudbio_ctrl with RST_N and CLK low, EN and MODE high) at tt, op at 1e-15 S, and again at 1e-12 S | at 1e-15 S Newton, gmin stepping and source stepping all failed, and ngspice's transient op gave the point, 3,047 iterations in 34 s; two nodes inside each of nine of the 21 dfrtp flip-flops (a_639_47# and a_805_47#, between devices that are both off) sat at 0.49 V, where at 1e-12 S they sat at 1 nV: leakage alone holds them |
+| P9 | the step deck's third pass at tt from nodesets of the held passes run on the output gates alone (held_gates.inc), op alone: with KLU; with SPARSE; the output gates in place of the logic; with the logic's 460 nodes and its six outputs also given nodesets from P8 and `option itl1=2000`, Newton alone; with only the analog nodesets and `option itl1=5000` | KLU's Newton failed after 26 s against 64 s with SPARSE; on the output gates op converged at 1e-15 S in 3 s; with the logic's nodesets Newton converged at 1e-15 S after 35 s (2,117 iterations), to within 1 uV of the output gates' point on sump, sumn and OUT; with only the analog nodesets it had not converged after 5 minutes and was stopped. In the whole step bench at tt, op_check with KLU failed seven attempts where SPARSE found the point at its fourth, so op_check kept SPARSE |
+| P10 | `signoff sim signoff/rudbioamp.toml thd --corner tt --out build/gates_thd`, and the same for model_fit into build/gates_fit, on the working tree that became b4a75e6, with its decks, three other runs on the machine | thd: both amplitudes in 3 minutes, -88.09 dB at 0.8 Vpp and -94.61 dB at 0.4 Vpp, op_gmin_fs and thd_gmin_fs 1, the datasheet's THD figures at tt to the digits it gives; model_fit: gbw 2.7494 MHz, slew rising 0.0953 V/us, the datasheet's |
+
+Since b4a75e6 the held passes of the benches with the control logic's transistors run on the analog part with the logic's output gates alone, as the ac bench's do (benches/settled_start.inc), and settle for 30 s; the thd deck runs on the output gates throughout, as it runs no clock; and the OTA's fit is the model_fit bench, so that the tail-length fault runs only the fit.
+
 ### THD against amplitude on the model
 
 `make thd-sweep` fits the OTA model at each locked corner and runs the THD deck on it from 0.1 to 1.2 Vpp, with the transistors at 0.4 and 1.2 Vpp. Its table, the spot checks against the transistors and the plot are in the OTA model note (Sweep).
@@ -139,7 +158,7 @@ Before the stacks replaced version 1's pseudo-resistors, a patch put hp_bias and
 | T2 | loop, tt, `--samples 0 --at fast=1` | phase margin with the fast path on 76.0 deg at 1 pF and 68.8 deg at 4 pF, crossover 116.8 and 110.8 kHz |
 | T3 | noise, tt, `--samples 0` | 6.83 uVrms with HPF = 0 and 7.25 uVrms with HPF = 1; the stacks' added thermal noise is 2.9% and 13.2% of the power, the NMOS mirror 66.9% and 59.5%; each stack 1418 Gohm and 278 Gohm at the operating point; op at 1e-15 S, the noise analysis's own point at 1e-13 S |
 | T4 | thd, tt, `--samples 0`, HPF = 1 | -79.8 dB at 0.8 Vpp and -76.6 dB at 0.4 Vpp |
-| T5 | settle, tt, `--samples 0` | OUT after the whole sequence 0.96 mV with quiet inputs, 1.34 mV with +20 mV on the electrodes at release and 0.96 mV after SETTLE following a 300 mV step; release kick 7.07 mV; hold current 0.052 uA |
+| T5 | settle, tt, `--samples 0` | OUT after the whole sequence 0.96 mV with quiet inputs, 1.34 mV with +20 mV on the electrodes at release and 0.96 mV after SETTLE following a 300 mV step up on INP; release kick 7.07 mV; hold current 0.052 uA |
 
 At tt every row that these runs read was met except the stretch noise row, including the three settle-baseline cases. The high-pass corner with HPF = 1 was not run over mismatch, and ss_cold and ff_hot were run only in M2.
 

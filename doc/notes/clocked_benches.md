@@ -20,7 +20,7 @@ While EN is low, settle and settle_out are high without a clock, so the EN run s
 
 Each run ends as soon after its last fast phase as its reading allows.
 
-- settle: the baseline is OUT minus VCM averaged over the last three clock periods, which end 5.5 us after the last fast phase. That gives 130 us for live 0 and 1 and 261 us for live 2, where INP steps by 300 mV at 130 us and the SETTLE pin rises at 133 us. Until 130 us live 2 is the quiet case (live 0), so live 2 reads the quiet baseline over 127 to 130 us as well, the kick after its first release and the hold current in its first hard settle, and the rows run live 1 and live 2 only; live 0 stays in the deck for runs by hand. Up to commit bbf32f8 the step came at 127 us and the pin at 130 us, and the rows ran live 0 as a run of its own, besides a plain run of the same case for the hold-current row.
+- settle: the baseline is OUT minus VCM averaged over the last three clock periods, which end 5.5 us after the last fast phase. That gives 130 us for live 0 and 1 and 261 us for live 2, where INP steps up by 300 mV at 130 us and the SETTLE pin rises at 133 us. Until 130 us live 2 is the quiet case (live 0), so live 2 reads the quiet baseline over 127 to 130 us as well, the kick after its first release and the hold current in its first hard settle, and the rows run live 1 and live 2 only; live 0 stays in the deck for runs by hand. Up to commit bbf32f8 the step came at 127 us and the pin at 130 us, and the rows ran live 0 as a run of its own, besides a plain run of the same case for the hold-current row.
 - settle_mc: the quiet case for the 20 mismatch samples of settle_baseline_mismatch, 130 us, with the flip-flops of rudbio_ctrl left out. Its section below gives the reason and the check.
 - step: TSTEP steps at 140 us and back at 180 us, 13.5 us after the fast phase ends, and OUT is read 20 us after each edge. The run is 220 us long, and settling.py's edge windows are rise=140e-6:180e-6 and fall=180e-6:220e-6.
 - function: the sine starts at 130 us and sinefit.py fits the half period from 140 us (--start 140e-6 --half-periods 1), so the run is 640 us long. With the frequency known, the fit has three unknowns, and half a period fixes them: refitted over 140 to 640 us, the function runs of the CI run on bf8527e gave 26.0008, 25.9978 and 26.0158 dB at tt, ss_cold and ff_hot, against 26.0006, 25.9975 and 26.0163 dB from their whole period (140 us to 1.14 ms), and 26.0006, 25.9975 and 26.0163 dB from the half period 390 to 890 us. Up to commit bbf32f8 the run was 1.14 ms long and took the whole period.
