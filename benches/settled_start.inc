@@ -23,6 +23,11 @@
 * take about 45 minutes at tt, and after a shorter settle op_check's ladder has more to do there
 * (Runs outside CI, Run times at the typical corner). The third pass is the deck itself, with the
 * whole logic.
+*
+* THE SETTLED POINT
+* The transient pass also keeps the point that it ends on, against VCM (settled_ref_* from the
+* nodes, settled_point_* from the devices as point_read.inc reads them), which op_check's point
+* check asks the deck's own point to match.
 if $?settled_pass
 else
   if $?settled_deck
@@ -116,6 +121,31 @@ else
       let settled_value = settled_value[length(settled_value) - 1]
     end
     echo ".nodeset v($settled_name)=$&settled_value" >> nodesets.inc
+  end
+  if $?settled_pass
+    * The point that the settled transient ends on, against VCM, for op_check's point check.
+    let settled_ref = v(xdut.xopen.sump) - v(vcm_src)
+    let settled_ref = settled_ref[length(settled_ref) - 1]
+    set settled_ref_sump = "$&settled_ref"
+    let settled_ref = v(xdut.xopen.sumn) - v(vcm_src)
+    let settled_ref = settled_ref[length(settled_ref) - 1]
+    set settled_ref_sumn = "$&settled_ref"
+    let settled_ref = v(out) - v(vcm_src)
+    let settled_ref = settled_ref[length(settled_ref) - 1]
+    set settled_ref_out = "$&settled_ref"
+    let settled_ref = v(xdut.xopen.xrp.n3) - v(vcm_src)
+    let settled_ref = settled_ref[length(settled_ref) - 1]
+    set settled_ref_midp = "$&settled_ref"
+    let settled_ref = v(xdut.xopen.xrn.n3) - v(vcm_src)
+    let settled_ref = settled_ref[length(settled_ref) - 1]
+    set settled_ref_midn = "$&settled_ref"
+    * the same point as an analysis's own point is read from its devices (point_check.inc)
+    .include point_read.inc
+    set settled_point_sump = "$&point_sump"
+    set settled_point_sumn = "$&point_sumn"
+    set settled_point_out = "$&point_out"
+    set settled_point_midp = "$&point_midp"
+    set settled_point_midn = "$&point_midn"
   end
   echo "rudbioamp, from the settled start" > settled.sp
   if $?settled_gates

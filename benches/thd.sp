@@ -49,14 +49,16 @@ Clin lin 0 100p
 set op_sparse
 .include op_check.inc
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from VCM or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save out lin vcm_src
 
   * TRANSIENT POINT
   * The transient solves its own operating point, which can land where op_check's did not. OUT's
-  * mean over the last four cycles must sit within 20 mV of VCM, or the run is repeated from a
-  * reset circuit with gmin ten times larger, up to 1e-12 S.
+  * mean over the last four cycles must sit within 20 mV of the point that op_check accepted, or
+  * the run is repeated from a reset circuit with gmin ten times larger, up to 1e-12 S.
+  let thd_ref_mv = 1000*(v(out) - v(vcm_src))
+  set thd_ref_mv = "$&thd_ref_mv"
   set thd_gmin_value = $op_gmin_value
   set thd_good = 0
   while $thd_good = 0
@@ -64,7 +66,7 @@ else
     meas tran thd_out_mean avg v(out) from=2m to=6m
     meas tran thd_vcm_mean avg v(vcm_src) from=2m to=6m
     let thd_offset_mv = 1000*(thd_out_mean - thd_vcm_mean)
-    if abs(thd_offset_mv) <= 20
+    if abs(thd_offset_mv - $thd_ref_mv) <= 20
       set thd_good = 1
     else
       if $thd_gmin_value >= 0.99e-12
@@ -80,7 +82,7 @@ else
   echo "thd_offset_mv = $&thd_offset_mv"
   echo "thd_gmin_fs = $&thd_fs"
   if $thd_good = 0
-    echo "transient point: OUT over 20 mV from VCM at every gmin, so no waveform is written"
+    echo "transient point: OUT over 20 mV from the operating point at every gmin, so no waveform is written"
   else
     set wr_singlescale
     set wr_vecnames

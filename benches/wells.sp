@@ -62,6 +62,8 @@ reset
 option gmin=1e-15
 set op_limit_mv = 20
 set op_diff_limit_mv = 5
+* this deck has no settled start, and its rows judge the summing nodes against VCM
+set op_ref_vcm
 ac lin 1 1k 1k
 .include point_check.inc
 let ac_error_mv = 1000*max(abs(point_sump), abs(point_sumn))

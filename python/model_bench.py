@@ -228,14 +228,15 @@ def figures(fit):
 def thd(header, netlist, folder, vout_pp, model, vcm, start=None):
     """THD of the deck's output, and the point that its check accepted. The deck checks its own transient's point
     and writes no waveform where OUT's mean stays off VCM. With start, the nodesets that an earlier run's settled
-    start wrote and the gmin that its point needed, the deck skips its own settled start and begins at that gmin."""
+    start wrote and the gmin that its point needed, the deck skips its own settled start and begins at that gmin, and its point is judged against VCM
+    (op_ref_vcm), as it has no settled point of its own."""
     given = {"vout_pp": vout_pp, "cload": CLOAD}
     cells, swap = (MODEL_CELLS + [folder.parent / "ota_fit.spice"], ("core", "core_model")) if model else ((), None)
     text = compose(THD_DECK, header, netlist, given, cells, swap)
     if start:
         nodesets, gmin = start
         text = re.sub(r"(?m)^\.end[ \t]*$", f'.include "{nodesets}"\n.end', text, count=1)
-        text = re.sub(r"(?im)^\.control[ \t]*$", f".control\nset settled_pass\nset gmin = {gmin:g}\noption gmin={gmin:g}",
+        text = re.sub(r"(?im)^\.control[ \t]*$", f".control\nset settled_pass\nset op_ref_vcm\nset gmin = {gmin:g}\noption gmin={gmin:g}",
                       text, count=1)
     lines = simulate(text, folder, "thd")
     point = printed(lines, ("op_error_mv", "op_diff_mv", "op_gmin_fs"))
