@@ -1,7 +1,7 @@
 * OPERATING POINT CHECK
-* A point counts when sump, sumn, OUT and both feedback stacks' midpoints are within 20 mV of the
-* point that the settled start's transient ended on (op_error.inc), and sump is within 5 mV of
-* sumn. The gain needs far less: its loop-gain share is at most 0.1 dB at 1 kHz (loop gain 84 at
+* A point counts when sump, sumn, OUT and both feedback stacks' midpoints are within 20 mV of VCM or
+* of the point that the settled start's transient ended on (op_error.inc), and sump is within 5 mV
+* of sumn. The gain needs far less: its loop-gain share is at most 0.1 dB at 1 kHz (loop gain 84 at
 * ss_cold), so the bound is there to reject the false points that ngspice's transient fallback can
 * leave, not to judge the circuit; the offset that the circuit itself sets, up to about 95 mV at
 * 70 C, is the settled transient's as well and is not refused. The OTA holds its inputs within
@@ -11,8 +11,8 @@
 * From the settled start's nodesets op converges at the deck's gmin. Where it does not, the point is
 * solved again by the other route and then with gmin ten times larger, up to 1e-12 S, which stays
 * for the analyses that follow, and the run prints it (op_gmin_fs). Each attempt starts from a reset
-* circuit. The transient fallback is cut to 20 ns, so a fallback that starts far from the point
-* stays far from the settled point and fails the check instead of passing half settled. It runs with trapezoidal
+* circuit. The transient fallback is cut to 20 ns, so a point that Newton did not reach stays far
+* from both references and fails the check instead of passing half settled. It runs with trapezoidal
 * integration, because with the deck's Gear method a short transient from a cold start can stop on
 * a too-small time step, which voids the run. The reset below gives the analyses the deck's own
 * method back.
@@ -21,21 +21,8 @@
 * Each gmin is tried twice: first with ngspice's first Newton pass ahead of gmin and source stepping
 * (op_route 1, optran's first flag), then without it (op_route 0), before gmin is raised. A reset
 * gives optran's flags their defaults back, so they are given again after every reset.
-*
-* STEPPING
-* In the decks with the control logic's transistors (settled_gates) each attempt is Newton's
-* iteration alone, then the 20 ns transient fallback, without ngspice's gmin and source stepping.
-* At tt Newton does not reach the whole circuit's point at 1e-15 S, and both steppings failed at
-* every attempt as well, after 4 to 5 minutes each, leaving the fallback to start far from the
-* point and fail the check. Without them the fallback starts where Newton's last iterate left the
-* circuit, near the settled start's nodesets, and its point is accepted only where it meets the
-* check above (Runs outside CI, Run times at the typical corner, P7 and P11).
-set op_stepping = 1
-if $?settled_gates
-  set op_stepping = 0
-end
 set op_route = 1
-optran $op_route $op_stepping $op_stepping 10n 20n 0
+optran $op_route 1 1 10n 20n 0
 option method=trap
 set op_limit_mv = 20
 set op_diff_limit_mv = 5
@@ -54,7 +41,7 @@ while $op_good = 0
     set op_route = 1
   end
   reset
-  optran $op_route $op_stepping $op_stepping 10n 20n 0
+  optran $op_route 1 1 10n 20n 0
   option method=trap
   option gmin=$op_gmin_value
   op
@@ -73,7 +60,7 @@ echo "op_gmin_fs = $op_gmin"
 * SPARSE found from the same start, so the benches with those analyses set op_sparse first. A bench
 * that resets again sets KLU again.
 reset
-optran $op_route $op_stepping $op_stepping 10n 20n 0
+optran $op_route 1 1 10n 20n 0
 option gmin=$op_gmin_value
 if $?op_sparse
 else

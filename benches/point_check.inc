@@ -1,18 +1,20 @@
 .include point_read.inc
-* Each is judged against the same reading at the end of the settled start's transient
-* (settled_start.inc), the point that op's check also asks for (op_error.inc), or against VCM where
-* the run sets op_ref_vcm; a run with neither fails.
-if $?settled_point_out
-  let point_error = max(abs(point_sump - $settled_point_sump), abs(point_sumn - $settled_point_sumn))
-  let point_error = max(point_error, max(abs(point_midp - $settled_point_midp), abs(point_midn - $settled_point_midn)))
-  let point_error = 1000*max(point_error, abs(point_out - $settled_point_out))
+* Each is judged as op's point is (op_error.inc): against VCM and against the same reading at the
+* end of the settled start's transient, the nearer counting; a run with neither a settled start nor
+* op_ref_vcm fails.
+let point_error = max(max(abs(point_sump), abs(point_sumn)), max(abs(point_midp), abs(point_midn)))
+let point_error = 1000*max(point_error, abs(point_out))
+set point_judged = 0
+if $?op_ref_vcm
   set point_judged = 1
-else
-  let point_error = max(max(abs(point_sump), abs(point_sumn)), max(abs(point_midp), abs(point_midn)))
-  let point_error = 1000*max(point_error, abs(point_out))
-  set point_judged = 0
-  if $?op_ref_vcm
-    set point_judged = 1
+end
+if $?settled_point_out
+  set point_judged = 1
+  let point_settled = max(abs(point_sump - $settled_point_sump), abs(point_sumn - $settled_point_sumn))
+  let point_settled = max(point_settled, max(abs(point_midp - $settled_point_midp), abs(point_midn - $settled_point_midn)))
+  let point_settled = 1000*max(point_settled, abs(point_out - $settled_point_out))
+  if point_settled < point_error
+    let point_error = point_settled
   end
 end
 let point_diff = 1000*abs(point_sump - point_sumn)

@@ -336,5 +336,10 @@ The cascodes of N2 were reviewed in turn by a second reviewer with no part in th
      - minor
      - The comment gives the measured range. At 0 C the junctions conduct far less than the stacks, so the offset there does not move the summing nodes.
      - None.
+   * - N7
+     - The point check refused points off VCM, and the drivers' offsets put OUT -94 to +76 mV off at ff_hot.
+     - major
+     - The check asks for the settled start's end; every sample met gain at 1e-15 S.
+     - ``gain_mismatch``; run A22.
 
 The second reviewer found sound: the input pair at least 44 mV (ss) and 81 mV (ff) above saturation for w from 0.4 to 1.2 V, the well following a 1 kHz, 0.4 V swing within 5.6 to 7.4 mV as before, THD at 0.8 Vpp of -92.5 dB at ff_70c_1v62, noise of 6.62 uVrms at ff_hot, startup of 14.51 and 14.63 us and enable_settle of 5 and 6 us at ff_hot and ff_70c_1v62, and the stack's fall at EN rise (0.25 to 0.3 V, the same without the cascodes). Its pumping run read 48.9 mV at ff_70c_1v62, under the listed pumping row; without the cascodes the bench found no shift within its 60 mV search.

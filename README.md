@@ -26,11 +26,11 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 |---|---|---|---|---|---|
 | tt | -0.85 | 0.55 | -1.72 | -0.01 | -0.96 |
 | ss_cold | -0.54 | 0.47 | -1.34 | 0.20 | -0.67 |
-| ff_hot | -41.66 | 637.70 | -799.59 | 741.03 | -1.77 |
+| ff_hot (run A22) | -3.99 | 38.26 | -94.31 | 75.76 | -1.77 |
 
-At ff_hot 18 of the 20 samples found no point within the benches' 20 mV check, and 14 of them ended their gmin ladder near a rail, so that corner's offset figures are not the circuit's (open item gain_mismatch): at 70 C the elements' junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV.
+The ff_hot row is run A22 (Runs outside CI, The point check at ff_hot), the ac bench alone on the working tree that became ca7663e; in the CI run on 4f8b398 the benches' point check, then bound to VCM, refused 18 of those samples and printed no offset of the circuit there. At 70 C the elements' junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV, so the standard deviation misses its 5 mV (open item output_offset_sigma); the gain over mismatch at ff_hot is 26.006 to 26.013 dB in the same run.
 
-Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released for 30 s, and runs again with the end of that transient as nodesets; in the benches with the control logic's transistors these two held passes run on the analog part with the logic's output gates alone, at the flip-flops' reset values, where the logic sits while they run. Each bench's own check accepts a point only within 20 mV of VCM on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
+Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released for 30 s, and runs again with the end of that transient as nodesets; in the benches with the control logic's transistors these two held passes run on the analog part with the logic's output gates alone, at the flip-flops' reset values, where the logic sits while they run. Each bench's own check accepts a point only within 20 mV of the settled transient's end on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. In the benches with the control logic's transistors each attempt is Newton's iteration alone and then ngspice's 20 ns transient fallback, without gmin and source stepping (benches/op_check.inc). The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
 
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 

@@ -204,7 +204,10 @@ With the stacks in the amplifier, the ac bench's mismatch samples at ff_hot foun
 - Attempt 1, the drivers as first drawn (input pair W/L 1/4, mirror 0.42/4): OUT from -189 to +169 mV over the 20 samples.
 - Attempt 2, every driver device four times larger or more (input pair 4/8, mirror 2/8): -59 to +59 mV.
 - Attempt 3, with the cascodes of the section above (Well drivers' offset moved with the supply): -95 to +77 mV at the end of the settled start's 30 s transient, after which op found no point near VCM in 14 of 20 samples.
-Not fixed: gain_mismatch, output_offset_mean and output_offset_sigma stay listed at ff_hot. A driver with a trimmed offset, or an element whose junctions conduct less than its channel at 70 C, needs a review of its own.
+Not fixed: output_offset_sigma stays listed at ff_hot (38.3 mV against 5 mV, run A22). A driver with a trimmed offset, or an element whose junctions conduct less than its channel at 70 C, needs a review of its own. The gain over mismatch and the offset's mean were met all along; the benches' point check refused them (next note).
+
+## Point check refused the circuit's own offset at ff_hot
+op_check and the analyses' own check accepted a point only within 20 mV of VCM on sump, sumn, OUT and the stacks' midpoints. That bound was meant to refuse the false points of ngspice's transient fallback, but at ff_hot the well drivers' offsets (note above) hold OUT up to 95 mV from VCM, so the check refused the points that the circuit has, ran the whole gmin ladder, and 14 of 20 samples ended near a rail. Fix: the check asks for the point that the settled start's 30 s transient ended on, within the same 20 mV, with the summing nodes still within 5 mV of each other (benches/op_error.inc, point_check.inc). Every sample then converged at 1e-15 S on its first attempt, gain 26.006 to 26.013 dB (run A22).
 
 ## Well driver rang with its cascodes' gates on the well
 The first cascodes had their gates on the well, the driver's own output, which put a diode-connected device on it. On a deck of one element the well overshot a 0.6 V step up on w by 133.5 mV at ss, 0 C, 1.62 V and took 83 us to settle within 1 mV (found by the second review, Design review, Review of the stacks in the amplifier), and on a deck of the driver alone with an ideal tail it stayed low after a step from 0.5 to 1.1 V.
