@@ -18,7 +18,7 @@ Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes
 
 ## Results
 
-Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 4f8b398. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table. The feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes (8.8 um² a well), and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF with each stack as its resistance at tt, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF FAIL. The rows that failed are the specification's closed-loop gain over mismatch, which printed a gain at ff_hot in only 2 of its 20 samples because the other 18 found no point within the benches' 20 mV check, and, of the project's own rows, output_offset_mean and output_offset_sigma at ff_hot for the same cause, cmrr, cmrr_mismatch, the two settle-baseline rows, pumping, pseudo_res_noise and stack_leakage, each on the list. The model bench's three rows (model_thd, ota_gbw, ota_slew) also failed, at tt only, and are not on the list: the model's THD deck found no point at tt, which commit 2e7e954 fixed after this run by starting the model from the transistors' settled state and gmin. Its figures here come from the model bench alone on that commit (run M17 of the datasheet). The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core. Of the planted faults, the pair's n-well on VDD was caught by LVS in signoff/core.toml, and the dropped inject and hold interlock, fast left on and the cut start-up leg by the logic bench and the startup row. The tail length typed as its unit count read 0.59 to 1.15 MHz on the OTA gain-bandwidth row, but signoff could not count it as caught, because that row also failed without the fault at tt, for the model bench's failure above; on 2e7e954 the row is met at every corner without the fault (M17).
+Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 4f8b398. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table. The feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes (8.8 um² a well), and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF with each stack as its resistance at tt, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF FAIL. The rows that failed are the specification's closed-loop gain over mismatch, which printed a gain at ff_hot in only 2 of its 20 samples because the other 18 found no point within the benches' 20 mV check, and, of the project's own rows, output_offset_mean and output_offset_sigma at ff_hot for the same cause, cmrr, cmrr_mismatch, the two settle-baseline rows, pumping, pseudo_res_noise and stack_leakage, each on the list. The model bench's three rows (model_thd, ota_gbw, ota_slew) also failed, at tt only, and are not on the list: the model's THD deck found no point at tt, which commit 2e7e954 fixed after this run by starting the model from the transistors' settled state and gmin. Its figures here come from the model bench alone on that commit (run M17 of the datasheet). The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core. Of the planted faults, the pair's n-well on VDD was caught by LVS in signoff/core.toml, and the dropped inject and hold interlock, fast left on and the cut start-up leg by the logic bench and the startup row. The tail length typed as its unit count read 0.59 to 1.15 MHz on the OTA gain-bandwidth row, but signoff could not count it as caught, because that row also failed without the fault at tt, for the model bench's failure above; on 2e7e954 the row is met at every corner without the fault (M17). The latest CI run, on aee613d (run C23 of the datasheet, which names the figures it gives), ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/rudbioamp.toml, 28 of its 36 spec items passed and every failure on signoff/pending: the gain over mismatch is now met at every corner (26.006 to 26.013 dB at ff_hot), as are the offset's mean and the model bench's rows, and all four planted faults were caught.
 
 The untrimmed output offset (OUT against VCM at DC, from the ac bench's operating point) over the 20 mismatch samples, per corner, from the same run:
 
@@ -26,11 +26,11 @@ The untrimmed output offset (OUT against VCM at DC, from the ac bench's operatin
 |---|---|---|---|---|---|
 | tt | -0.85 | 0.55 | -1.72 | -0.01 | -0.96 |
 | ss_cold | -0.54 | 0.47 | -1.34 | 0.20 | -0.67 |
-| ff_hot (run A22) | -3.99 | 38.26 | -94.31 | 75.76 | -1.77 |
+| ff_hot (run C23) | -3.99 | 38.26 | -94.31 | 75.76 | -1.77 |
 
-The ff_hot row is run A22 (Runs outside CI, The point check at ff_hot), the ac bench alone on the working tree that became ca7663e; in the CI run on 4f8b398 the benches' point check, then bound to VCM, refused 18 of those samples and printed no offset of the circuit there. At 70 C the elements' junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV, so the standard deviation misses its 5 mV (open item output_offset_sigma); the gain over mismatch at ff_hot is 26.006 to 26.013 dB in the same run.
+The ff_hot row is the CI run on aee613d (run C23 of the datasheet), whose tt and ss_cold rows equal these; in the CI run on 4f8b398 the benches' point check, then bound to VCM, refused 18 of the ff_hot samples and printed no offset of the circuit there. At 70 C the elements' junctions conduct more than their channels, and each millivolt of a well driver's random offset moves OUT by up to 9 mV, so the standard deviation misses its 5 mV (open item output_offset_sigma); the gain over mismatch at ff_hot is 26.006 to 26.013 dB in the same run.
 
-Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released for 30 s, and runs again with the end of that transient as nodesets; in the benches with the control logic's transistors these two held passes run on the analog part with the logic's output gates alone, at the flip-flops' reset values, where the logic sits while they run. Each bench's own check accepts a point only within 20 mV of the settled transient's end on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. In the benches with the control logic's transistors each attempt is Newton's iteration alone and then ngspice's 20 ns transient fallback, without gmin and source stepping (benches/op_check.inc). The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
+Every bench of the whole amplifier starts from a settled state (benches/settled_start.inc): it solves the state that the hard settle holds, runs a transient from it with the hold released for 30 s, and runs again with the end of that transient as nodesets; in the benches with the control logic's transistors these two held passes run on the analog part with the logic's output gates alone, at the flip-flops' reset values, where the logic sits while they run. Each bench's own check accepts a point only within 20 mV of VCM or of the settled transient's end on sump, sumn, OUT and both stacks' midpoints and with the summing nodes within 5 mV of each other, and otherwise retries by the other Newton route and then with gmin ten times larger from a reset circuit; ac and noise analyses check the point that they solved themselves in the same way. The accepted points and the gmin each used are printed in every run's figures (op_error_mv, op_gmin_fs and the analysis's own): 1e-15 S everywhere except the clocked benches at tt, which needed 1e-14 or 1e-13 S (open item op-gmin), and the failing ff_hot mismatch samples.
 
 doc/datasheet.md gives every figure per corner, with the band corners and supply rejection, and the tester procedure with its limits.
 
@@ -53,7 +53,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On 8 cores the whole of it took 4792 s (79 minutes) for commit 4f8b398, both configurations and the planted faults included, as .ci/run measured and printed it, against 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). The hosting's CI stopped at its limit of 7200 s on d6c52fe and on 579bb20, and on a machine with 8 cores at 2.0 GHz the spec check of signoff/rudbioamp.toml alone took 10,476 s on 89643d5, with the runs at tt of the thd, settle and startup benches past their time-outs. Since b4a75e6 the held passes of the benches with the control logic's transistors run on the logic's output gates, the thd deck runs on them throughout, and the OTA's fit is the model_fit bench, so that the planted tail-length fault runs no THD deck; since 98c3010 each run holds one circuit at a time, about 1.2 GB, where the CI run on b4a75e6 had ngspice runs killed for memory at 3.6 GB (Design failures, CI over its time limit at the typical corner, and Runs killed for memory after the held passes moved to the output gates). On 98c3010 the spec check of signoff/rudbioamp.toml took 5710 s on the machine with 8 cores at 2.0 GHz (run C21 in the datasheet), and ended OPEN, every failure on signoff/pending. What takes the time now is the whole circuit's transients with CLK running and, at tt, op_check's failed attempts before it raises gmin (open item op-gmin). The benches whose runs took over 30 minutes in CI on 89643d5 have longer time-outs (signoff/rudbioamp.toml): 120 minutes for the function, startup and settle benches and 90 for step.
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On a machine with 8 cores at 2.0 GHz the whole of it took 5267 s for commit aee613d (run C23 of the datasheet), both configurations and the planted faults included, as .ci/run measured and printed it: the spec check of signoff/rudbioamp.toml 3719 s and its faults check 1461 s, and signoff/rudbioamp.toml ended OPEN. That is against 4792 s for 4f8b398, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). The hosting's CI stopped at its limit of 7200 s on three submissions after 4f8b398 whose work is now in bad3d12 (Runs outside CI, Run times at the typical corner): there the benches' held passes ran on the whole circuit, and the ac bench's mismatch samples at ff_hot, refused by the point check, each ran the whole gmin ladder (Design failures, CI over its time limit at the typical corner, and Point check refused the circuit's own offset at ff_hot). What takes the time now is the whole circuit's transients with CLK running and, at tt, op_check's failed attempts before it raises gmin (open item op-gmin). The benches whose runs took over 30 minutes in CI have longer time-outs (signoff/rudbioamp.toml): 120 minutes for the function, startup and settle benches and 90 for step.
 
 ## Layout of the tree
 

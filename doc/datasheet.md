@@ -64,9 +64,9 @@ The figures come from these runs, named in the last column:
 
 - CI: `.ci/run` on a fresh clone of commit 4f8b398 with an empty HOME (`signoff run` on signoff/rudbioamp.toml and signoff/core.toml, its wall time is in the README).
 - M17: `signoff sim signoff/rudbioamp.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model_fix` on commit 2e7e954, which changed only the model bench after the CI commit, so that the model's THD runs start from the transistors' settled state and gmin. In CI the model bench of the commit before found no point for the model at tt (the transient fallback of its op stopped on a too-small time step).
-- C21: `.ci/run` on a fresh clone of commit 98c3010 with an empty HOME, on a machine with 8 cores at 2.0 GHz, where the clocked benches' held passes run on the logic's output gates and the thd deck runs on them throughout. Its figures equal CI's on 4f8b398 and M17's to the digits given here except these: at tt the step and function benches' points needed 1e-13 and 1e-14 S (op_gmin_fs 100 and 10), so the test step, supply current and step-edge figures at tt are C21's, and the model against the transistors at ff_hot reads 0.94 dB.
+- C21: `.ci/run` on a fresh clone of commit 98c3010 (not in this history: its benches and cells are those of bad3d12, Runs outside CI, Run times at the typical corner) with an empty HOME, on a machine with 8 cores at 2.0 GHz, where the clocked benches' held passes run on the logic's output gates and the thd deck runs on them throughout. Its figures equal CI's on 4f8b398 and M17's to the digits given here except these: at tt the step and function benches' points needed 1e-13 and 1e-14 S (op_gmin_fs 100 and 10), so the test step, supply current and step-edge figures at tt are C21's, and the model against the transistors at ff_hot reads 0.94 dB.
 - C18: `.ci/run` on a fresh clone of commit d6bc80d with an empty HOME, on a machine with 8 cores at 2.0 GHz. After 4f8b398 it changed only documents, comments and two rows' descriptions. Several of its runs at tt ran past their time-outs (README, Set-up), so it gives figures here only at ss_cold and ff_hot.
-- A22: the ac bench at ff_hot with its 20 mismatch samples (Runs outside CI, The point check at ff_hot) on the working tree that became commit ca7663e, whose point check asks for the settled start's end in place of VCM; CI on 4f8b398 printed no gain for 18 of those samples and no offset of the circuit there.
+- C23: `.ci/run` on a fresh clone of commit aee613d with an empty HOME, on a machine with 8 cores at 2.0 GHz, whose point check accepts a point within 20 mV of VCM or of the settled start's end, where CI on 4f8b398 printed no gain for 18 of the mismatch samples at ff_hot and no offset of the circuit there. Of its figures, the gain and offset over mismatch at every corner, and at tt the test step, start-up, supply current, step edges and settle rows, were compared with this table: the ff_hot mismatch figures and four settle figures at tt (release kick, hold current, quiet baseline, and the SETTLE case, which C18 could not give) are C23's; the rest equal the runs named beside them. Its other figures were not compared.
 - D2: the step bench with 10 mismatch samples a corner on version 1's circuits, named under the tester procedure.
 
 "Extracted" means the drawn core (bias reference, OTA with R_C and Cc, capacitor array) from its extraction with wiring capacitance, inside the whole amplifier, where the feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes and the control logic as the kit's cells. signoff's own wording for these rows is "on the schematic", because those blocks are not drawn. "Model" is the OTA's Verilog-A model fitted at the same corner. Rows marked as the project's own are limits that we set ourselves (from the architecture's budgets or the tester's needs), the rest are the specification's. All figures are without mismatch unless a range over the 20 fixed-seed samples is given.
@@ -74,7 +74,7 @@ The figures come from these runs, named in the last column:
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Closed-loop gain | 1 kHz, .ac | 26.001 dB | 25.999 dB | 26.009 dB | 25.7 to 26.3 dB | extracted | CI |
-| Closed-loop gain, mismatch | 1 kHz, 20 samples | 25.999 to 26.005 dB | 25.996 to 26.003 dB | 26.006 to 26.013 dB | 25.7 to 26.3 dB | extracted | CI, A22 at ff_hot |
+| Closed-loop gain, mismatch | 1 kHz, 20 samples | 25.999 to 26.005 dB | 25.996 to 26.003 dB | 26.006 to 26.013 dB | 25.7 to 26.3 dB | extracted | CI, C23 at ff_hot |
 | Gain in a transient | 1 kHz, CLK running, sine fit over half a period after the settle sequence | 26.002 dB | 25.999 dB | 26.017 dB | 25.7 to 26.3 dB | extracted | CI |
 | THD | 0.8 Vpp at OUT, 1 kHz, fixed 4 pF | -88.1 dB | -87.9 dB | -92.8 dB | -60 dB or less | extracted | CI |
 | THD (stretch) | 0.4 Vpp, 1 kHz, fixed 4 pF | -94.6 dB | -93.6 dB | -100.7 dB | -70 dB or less | extracted | CI |
@@ -94,14 +94,14 @@ The figures come from these runs, named in the last column:
 | Supply rejection | same, 1 kHz | 105.1 dB | 86.7 dB | 89.5 dB | none | extracted | CI |
 | Common-mode rejection (project's own) | 50 Hz, electrodes through equal 1 kohm | 78.5 dB | 80.9 dB | 54.8 dB | 80 dB or more, missed at tt and ff_hot | extracted | CI |
 | Common-mode rejection, mismatch (project's own) | same, 20 samples | 62.6 to 80.6 dB |  |  | 70 dB or more at tt, missed | extracted | CI |
-| Untrimmed output offset, mean (project's own) | OUT against VCM at DC, 20 samples | -0.85 mV | -0.54 mV | -3.99 mV | -10 to 10 mV | extracted | CI, A22 at ff_hot |
-| Untrimmed output offset, standard deviation (project's own) | same | 0.55 mV | 0.47 mV | 38.26 mV | 5 mV or less, missed at ff_hot | extracted | CI, A22 at ff_hot |
-| Untrimmed output offset, range | same |  |  | -94.31 to +75.76 mV | none | extracted | A22 |
+| Untrimmed output offset, mean (project's own) | OUT against VCM at DC, 20 samples | -0.85 mV | -0.54 mV | -3.99 mV | -10 to 10 mV | extracted | CI, C23 at ff_hot |
+| Untrimmed output offset, standard deviation (project's own) | same | 0.55 mV | 0.47 mV | 38.26 mV | 5 mV or less, missed at ff_hot | extracted | CI, C23 at ff_hot |
+| Untrimmed output offset, range | same |  |  | -94.31 to +75.76 mV | none | extracted | C23 |
 | Untrimmed output offset, no mismatch | same | -0.96 mV | -0.67 mV | -1.77 mV | none | extracted | CI |
-| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | 4.12 mV | 3.02 mV | 10.04 mV | 20 mV or less | extracted | CI |
-| OTA current into the OUT hold (project's own) | first hard settle after reset release, from a quiet start, not after an overload (Operation) | 0.051 uA | 0.035 uA | 0.097 uA | 1 uA or less | extracted | CI |
-| Baseline after settle (project's own) | OUT against VCM, inputs quiet | 2.72 mV | 0.92 mV | 9.83 mV | 10 mV or less | extracted | CI |
-| Baseline after settle (project's own) | SETTLE 3 us after a 300 mV step up on INP, which rails OUT high | no figure | 0.69 mV | 9.82 mV | 10 mV or less | extracted | C18 |
+| Release kick (project's own) | OUT's largest excursion in the 10 us after the hold opens, inputs quiet | 4.13 mV | 3.02 mV | 10.04 mV | 20 mV or less | extracted | C23 at tt, CI |
+| OTA current into the OUT hold (project's own) | first hard settle after reset release, from a quiet start, not after an overload (Operation) | 0.055 uA | 0.035 uA | 0.097 uA | 1 uA or less | extracted | C23 at tt, CI |
+| Baseline after settle (project's own) | OUT against VCM, inputs quiet | 2.73 mV | 0.92 mV | 9.83 mV | 10 mV or less | extracted | C23 at tt, CI |
+| Baseline after settle (project's own) | SETTLE 3 us after a 300 mV step up on INP, which rails OUT high | 4.34 mV | 0.69 mV | 9.82 mV | 10 mV or less | extracted | C23 at tt, C18 |
 | Baseline after settle (project's own) | +20 mV on the electrodes when settle opens | 401.8 mV | 399.9 mV | 409.8 mV | 10 mV or less, missed | extracted | CI |
 | Baseline after settle, mismatch (project's own) | inputs quiet, 20 samples | 1.46 to 21.77 mV |  |  | 10 mV or less, missed | extracted | CI |
 | Test step edges (project's own) | rising against falling edge, 20 us after each | 0.046 mV | 0.0197 mV | 0.0018 mV | 0.2 mV or less | extracted | C21 at tt, CI |
@@ -116,7 +116,7 @@ The figures come from these runs, named in the last column:
 | OTA slew rate, falling | same | 2.27 V/us | 1.58 V/us | 3.33 V/us | none | extracted, fit | M17 |
 | OTA DC gain | fitted at 0.8 V output | 11,380 | 10,536 | 11,662 | none | extracted, fit | M17 |
 
-At ff_hot the well drivers' random offsets hold OUT between -94.31 and +75.76 mV from VCM over the 20 mismatch samples (run A22): at 70 C the elements' p+ to n-well junctions conduct more than their channels, and each millivolt of a driver's offset moves OUT by up to 9 mV. The gain holds in every sample, but the offset's spread misses its row (open item output_offset_sigma), and an ADC that follows OUT must take up to about 95 mV of offset at 70 C. The clocked benches at tt solve their points with gmin at 1e-14 or 1e-13 S and print it (open item op-gmin). The SETTLE row's step is up on INP and rails OUT high. No bench steps INP down, which rails OUT low, so OUT's baseline after that step is not measured. That row has no figure at tt because C18's settle run at tt ran past its time-out. The stack leakage row (an off stack's conductance) printed no figure, because ngspice does not converge on a stack whose bias is off.
+At ff_hot the well drivers' random offsets hold OUT between -94.31 and +75.76 mV from VCM over the 20 mismatch samples (run C23): at 70 C the elements' p+ to n-well junctions conduct more than their channels, and each millivolt of a driver's offset moves OUT by up to 9 mV. The gain holds in every sample, but the offset's spread misses its row (open item output_offset_sigma), and an ADC that follows OUT must take up to about 95 mV of offset at 70 C. The clocked benches at tt solve their points with gmin at 1e-14 or 1e-13 S and print it (open item op-gmin). The SETTLE row's step is up on INP and rails OUT high. No bench steps INP down, which rails OUT low, so OUT's baseline after that step is not measured. The stack leakage row (an off stack's conductance) printed no figure, because ngspice does not converge on a stack whose bias is off.
 
 The control logic is judged apart from the corners of the amplifier:
 

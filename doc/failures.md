@@ -207,7 +207,10 @@ With the stacks in the amplifier, the ac bench's mismatch samples at ff_hot foun
 Not fixed: output_offset_sigma stays listed at ff_hot (38.3 mV against 5 mV, run A22). A driver with a trimmed offset, or an element whose junctions conduct less than its channel at 70 C, needs a review of its own. The gain over mismatch and the offset's mean were met all along; the benches' point check refused them (next note).
 
 ## Point check refused the circuit's own offset at ff_hot
-op_check and the analyses' own check accepted a point only within 20 mV of VCM on sump, sumn, OUT and the stacks' midpoints. That bound was meant to refuse the false points of ngspice's transient fallback, but at ff_hot the well drivers' offsets (note above) hold OUT up to 95 mV from VCM, so the check refused the points that the circuit has, ran the whole gmin ladder, and 14 of 20 samples ended near a rail. Fix: the check asks for the point that the settled start's 30 s transient ended on, within the same 20 mV, with the summing nodes still within 5 mV of each other (benches/op_error.inc, point_check.inc). Every sample then converged at 1e-15 S on its first attempt, gain 26.006 to 26.013 dB (run A22).
+op_check and the analyses' own check accepted a point only within 20 mV of VCM on sump, sumn, OUT and the stacks' midpoints. That bound was meant to refuse the false points of ngspice's transient fallback, but at ff_hot the well drivers' offsets (note above) hold OUT up to 95 mV from VCM, so the check refused the points that the circuit has, ran the whole gmin ladder, and 14 of 20 samples ended near a rail. Fix: the check also accepts a point within the same 20 mV of the point that the settled start's 30 s transient ended on, with the summing nodes still within 5 mV of each other (benches/op_error.inc, point_check.inc). Every sample at ff_hot then converged at 1e-15 S on its first attempt, gain 26.006 to 26.013 dB (run A22). A first version asked for the settled end alone: at ss_cold that transient leaves the summing nodes of samples 1 and 5 still 22 to 24 mV under VCM, where op finds the point, so it refused them and their ladders ran to 1e-12 S (CI run C22); with either reference they converge at 1e-15 S (run A23).
+
+## op_check without stepping in the clocked decks
+To shorten the ladder at tt (open item op-gmin), op_check's attempts in the benches with the control logic's transistors were made Newton's iteration alone, then ngspice's 20 ns transient fallback, without gmin and source stepping. At tt the fallback from Newton's last iterate landed within 0.002 mV of the settled start's end and was accepted at 1e-15 S, but in CI run C22 the fallback stopped on a too-small time step in the step bench at ss_cold and in the startup bench's supply-ramp run at tt, which voids a run, and both EN runs found no point. Fix: the steppings are back, as before; the ladder at tt stays open.
 
 ## Well driver rang with its cascodes' gates on the well
 The first cascodes had their gates on the well, the driver's own output, which put a diode-connected device on it. On a deck of one element the well overshot a 0.6 V step up on w by 133.5 mV at ss, 0 C, 1.62 V and took 83 us to settle within 1 mV (found by the second review, Design review, Review of the stacks in the amplifier), and on a deck of the driver alone with an ideal tail it stayed low after a step from 0.5 to 1.1 V.
@@ -228,7 +231,7 @@ Not fixed: the row stays listed. Matched stacks (their spread is that of the fol
 ## CI over its time limit at the typical corner
 The hosting's CI on d6c52fe and on 579bb20 was stopped at its limit of 7200 s; on a machine with 8 cores at 2.0 GHz signoff/rudbioamp.toml's spec check alone took 10,476 s on 89643d5, and at tt the thd, settle and startup benches still ran past their time-outs. Two things made the runs at tt long (Runs outside CI, Run times at the typical corner, P7 to P9). The held passes of the settled start ran on the whole circuit, where the flip-flops' transistors kept ngspice's step under 30 ms, so they settled only 0.5 s, and even so took 9 minutes at tt. From that short settle op_check's ladder failed three or four attempts at tt, about 6 minutes each, before it found a point at 1e-14 or 1e-13 S: inside nine of the logic's flip-flops two nodes each lie between devices that are both off, held only by leakage (0.49 V at 1e-15 S, 1 nV at 1e-12 S), and the logic alone found no point at 1e-15 S at tt by Newton, gmin or source stepping. The thd deck, which runs no clock, and the model bench's THD decks carried the flip-flops' transistors as well. The statement that a load takes 60 to 90 s came from a deck loaded without signoff's ngspice settings (P4); in signoff's runs it takes about 8 s (P6).
 Fix: the held passes run on the analog part with the logic's output gates alone at their reset values (benches/settled_start.inc, held_gates.inc), where 30 s of settling takes about a minute; the thd deck runs on the output gates throughout, as the ac bench does; the OTA's fit is a bench of its own (model_fit), so that the planted tail-length fault runs only the fit (b4a75e6). The thd bench at tt then took 3 minutes for both amplitudes, and printed -88.09 and -94.61 dB at 1e-15 S, the datasheet's figures (P10). op_check with KLU was tried and left out: it failed more attempts than SPARSE (P9).
-Not fixed: op_check's ladder at tt in the benches with the logic's transistors (open item op-gmin), and the 30 minutes that the architecture asks for CI (open item ci-wall-time).
+The ac bench's 18 refused samples at ff_hot each ran the whole gmin ladder as well, which ended with the point check's fix below (CI run C23 on aee613d, datasheet). Not fixed: op_check's ladder at tt in the benches with the logic's transistors (open item op-gmin), and the 30 minutes that the architecture asks for CI (open item ci-wall-time).
 
 ## Runs killed for memory after the held passes moved to the output gates
 In the CI run on b4a75e6 (.ci/run on a fresh clone, on the machine with 8 cores and 23 GB) the kernel killed ten ngspice runs for memory, among them the step, settle and startup runs, each at about 3.6 GB, and the run was stopped there. ngspice keeps every circuit it has loaded, and each run of a clocked bench then loaded four: the deck with the logic's transistors (about 1.1 GB), the two held passes on the output gates and the deck again for the third pass; eight such runs need more than the machine has. On 89643d5 a run held three and about 2.3 GB.

@@ -126,17 +126,20 @@ Runs made on a machine with 8 cores at 2.0 GHz to find why the runs at tt ran pa
 | P8 | the control logic alone (rudbio_ctrl with RST_N and CLK low, EN and MODE high) at tt, op at 1e-15 S, and again at 1e-12 S | at 1e-15 S Newton, gmin stepping and source stepping all failed, and ngspice's transient op gave the point, 3,047 iterations in 34 s; two nodes inside each of nine of the 21 dfrtp flip-flops (a_639_47# and a_805_47#, between devices that are both off) sat at 0.49 V, where at 1e-12 S they sat at 1 nV: leakage alone holds them |
 | P9 | the step deck's third pass at tt from nodesets of the held passes run on the output gates alone (held_gates.inc), op alone: with KLU; with SPARSE; the output gates in place of the logic; with the logic's 460 nodes and its six outputs also given nodesets from P8 and `option itl1=2000`, Newton alone; with only the analog nodesets and `option itl1=5000` | KLU's Newton failed after 26 s against 64 s with SPARSE; on the output gates op converged at 1e-15 S in 3 s; with the logic's nodesets Newton converged at 1e-15 S after 35 s (2,117 iterations), to within 1 uV of the output gates' point on sump, sumn and OUT; with only the analog nodesets it had not converged after 5 minutes and was stopped. In the whole step bench at tt, op_check with KLU failed seven attempts where SPARSE found the point at its fourth, so op_check kept SPARSE |
 | P10 | `signoff sim signoff/rudbioamp.toml thd --corner tt --out build/gates_thd`, and the same for model_fit into build/gates_fit, on the working tree that became b4a75e6, with its decks, three other runs on the machine | thd: both amplitudes in 3 minutes, -88.09 dB at 0.8 Vpp and -94.61 dB at 0.4 Vpp, op_gmin_fs and thd_gmin_fs 1, the datasheet's THD figures at tt to the digits it gives; model_fit: gbw 2.7494 MHz, slew rising 0.0953 V/us, the datasheet's |
-| P11 | on the step deck at tt: a logic pass that solved the control logic alone at the third pass's pins (ngspice's transient op) and gave its 460 nodes to the third pass as nodesets, with `option itl1=4000`, in the whole step bench; by hand, the logic alone after a transient op of 100 s, then Newton from that point; the whole third pass from the analog nodesets and that point's, Newton alone with `option itl1=3000`; then `signoff sim signoff/rudbioamp.toml step --corner tt --samples 0 --out build/step_tt` on the working tree that became ca7663e, whose op_check tries Newton alone in the clocked decks | the logic pass still failed two attempts at 1e-15 S and found the point at 1e-14 S; the logic alone reached its point by Newton in 12 iterations from the 100 s transient's end (P8's two nodes in the first flip-flop at 0.081 and 0.017 V), but the whole circuit did not converge in 3,000 iterations from it and ended on the transient fallback, so P9's convergence does not repeat and the logic pass was left out; with Newton alone the first attempt's 20 ns fallback lay 0.0019 mV from the settled start's end and was accepted at 1e-15 S, the run took 17 minutes alone, and it printed a test step of 7.66 us and step edges of 0.0006 mV |
+| P11 | on the step deck at tt: a logic pass that solved the control logic alone at the third pass's pins (ngspice's transient op) and gave its 460 nodes to the third pass as nodesets, with `option itl1=4000`, in the whole step bench; by hand, the logic alone after a transient op of 100 s, then Newton from that point; the whole third pass from the analog nodesets and that point's, Newton alone with `option itl1=3000`; then `signoff sim signoff/rudbioamp.toml step --corner tt --samples 0 --out build/step_tt` on the working tree that became ca7663e, whose op_check tries Newton alone in the clocked decks | the logic pass still failed two attempts at 1e-15 S and found the point at 1e-14 S; the logic alone reached its point by Newton in 12 iterations from the 100 s transient's end (P8's two nodes in the first flip-flop at 0.081 and 0.017 V), but the whole circuit did not converge in 3,000 iterations from it and ended on the transient fallback, so P9's convergence does not repeat and the logic pass was left out; with Newton alone the first attempt's 20 ns fallback lay 0.0019 mV from the settled start's end and was accepted at 1e-15 S, the run took 17 minutes alone, and it printed a test step of 7.66 us and step edges of 0.0006 mV; in CI run C22 on ca7663e that change voided the step bench at ss_cold and the startup bench's supply-ramp run at tt (the fallback stopped on a too-small time step), and aee613d took it back (Design failures, op_check without stepping in the clocked decks) |
+
+C22 was `.ci/run` on a fresh clone of ca7663e with an empty HOME on the same machine, stopped by hand in its faults check. Its spec check of signoff/rudbioamp.toml took 3,307 s and failed outside the open items: the step bench at ss_cold and the startup bench's runs at tt voided as P11 says, and the ac bench's ss_cold samples 1 and 5 refused (Design failures, Point check refused the circuit's own offset at ff_hot). Its function runs took 42, 37 and 42 minutes at tt, ss_cold and ff_hot, every one at 1e-15 S.
 
 Since b4a75e6 the held passes of the benches with the control logic's transistors run on the analog part with the logic's output gates alone, as the ac bench's do (benches/settled_start.inc), and settle for 30 s; the thd deck runs on the output gates throughout, as it runs no clock; and the OTA's fit is the model_fit bench, so that the tail-length fault runs only the fit.
 
 ### The point check at ff_hot
 
-The ac bench over its 20 mismatch samples at ff_hot, after op_check and the analyses' own point check came to ask for the point that the settled start's transient ended on, in place of a point within 20 mV of VCM (benches/op_error.inc and point_check.inc).
+The ac bench over its 20 mismatch samples, after op_check and the analyses' own point check came to accept the point that the settled start's transient ended on as well as VCM (benches/op_error.inc and point_check.inc). A22 ran on the first version, which asked for the settled end alone; A23 on aee613d's, which takes the nearer of the two.
 
 | Run | Command | What it gave |
 |---|---|---|
 | A22 | `signoff sim signoff/rudbioamp.toml ac --corner ff_hot --samples 20 -j 5 --out build/ac_ffhot_mc` on the working tree that became ca7663e, whose point check asks for the settled start's end in place of VCM | every sample's op and ac point at 1e-15 S on the first attempt, 2 minutes 11 s for the 21 runs; gain 26.006 to 26.013 dB; OUT against VCM -94.31 to +75.76 mV, mean -3.99 mV, standard deviation 38.26 mV; op_error_mv 0.26 to 7.58 (against the settled end); nominal sample: gain 26.009 dB, offset -1.77 mV |
+| A23 | `signoff sim signoff/rudbioamp.toml ac --corner ss_cold --samples 20 -j 7 --out build/ac_ss_mc` on the working tree that became aee613d | every sample's op and ac point at 1e-15 S; gain 25.996 to 26.003 dB; OUT against VCM -1.34 to +0.20 mV, mean -0.54 mV, standard deviation 0.47 mV, as in the CI run on 4f8b398; 2 minutes 26 s |
 
 ### THD against amplitude on the model
 
