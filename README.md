@@ -53,7 +53,7 @@ The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, OpenVAF, Yosys, Ma
 | `make crossings` | the corner crossings outside CI (runs/crossings.toml) |
 | `make timing-reference` | the startup and step benches at a 1 ns step limit, outside CI (runs/timing_reference.toml) |
 
-CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On a machine with 8 cores at 2.0 GHz the whole of it took 5267 s for commit aee613d (run C23 of the datasheet), both configurations and the planted faults included, as .ci/run measured and printed it: the spec check of signoff/rudbioamp.toml 3719 s and its faults check 1461 s, and signoff/rudbioamp.toml ended OPEN. That is against 4792 s for 4f8b398, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). The hosting's CI stopped at its limit of 7200 s on three submissions after 4f8b398 whose work is now in bad3d12 (Runs outside CI, Run times at the typical corner): there the benches' held passes ran on the whole circuit, and the ac bench's mismatch samples at ff_hot, refused by the point check, each ran the whole gmin ladder (Design failures, CI over its time limit at the typical corner, and Point check refused the circuit's own offset at ff_hot). What takes the time now is the whole circuit's transients with CLK running and, at tt, op_check's failed attempts before it raises gmin (open item op-gmin). The benches whose runs took over 30 minutes in CI have longer time-outs (signoff/rudbioamp.toml): 120 minutes for the function, startup and settle benches and 90 for step.
+CI runs `.ci/run`, which installs the Debian and Python packages it uses, checks that the EDA tools and the kit are present, and calls `make test`, then prints signoff/pending. On a machine with 8 cores at 2.0 GHz the whole of it took 5267 s for commit aee613d (run C23 of the datasheet), both configurations and the planted faults included, as .ci/run measured and printed it: the spec check of signoff/rudbioamp.toml 3719 s and its faults check 1461 s, and signoff/rudbioamp.toml ended OPEN. That is against 4792 s for 4f8b398, 1125 s for version 1 (commit 0c822ad) and the 30 minutes that the architecture asks (open item ci-wall-time). The hosting's CI stopped at its limit of 7200 s on three submissions after 4f8b398 whose work is now in bad3d12 (Runs outside CI, Run times at the typical corner): in the first two the clocked benches' held passes ran on the whole circuit, and in all three the ac bench's mismatch samples at ff_hot, refused by the point check, each ran the whole gmin ladder (Design failures, CI over its time limit at the typical corner, and Point check refused the circuit's own offset at ff_hot). What takes the time now is the whole circuit's transients with CLK running and, at tt, op_check's failed attempts before it raises gmin (open item op-gmin). The benches whose runs took over 30 minutes in CI have longer time-outs (signoff/rudbioamp.toml): 120 minutes for the function, startup and settle benches and 90 for step.
 
 ## Layout of the tree
 
