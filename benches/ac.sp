@@ -46,7 +46,7 @@ set op_sparse
 let offset_mv = 1000*(v(out) - v(vcm_src))
 echo "out_offset_mv = $&offset_mv"
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   set point_name = ac
   set point_sweep = ( dec 10 1e-3 10meg )

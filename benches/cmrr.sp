@@ -47,7 +47,7 @@ XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q out out ctrl_
 set op_sparse
 .include op_check.inc
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   set point_name = differential
   set point_sweep = ( dec 20 10 10k )

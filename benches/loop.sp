@@ -46,7 +46,7 @@ XDUT vdd vss inp inn vcm tstep en hpf settle_q settle_out_q fast_q ota_out out c
 .include settled_start.inc
 .include op_check.inc
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   set point_name = series
   set point_sweep = ( dec 50 100 100meg )

@@ -56,7 +56,7 @@ Fthermn xdut.xopen.sumn out Vthermn 1
 set op_sparse
 .include op_check.inc
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   * STACK RESISTANCE
   * Each element is two halves in series, and each half is a slow and a fast device in parallel.

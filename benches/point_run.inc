@@ -51,5 +51,5 @@ echo "{$point_name}_op_error_mv = $&point_error"
 echo "{$point_name}_op_diff_mv = $&point_diff"
 echo "{$point_name}_gmin_fs = $&point_fs"
 if $point_good = 0
-  echo "operating point of the $point_name analysis: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point of the $point_name analysis: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 end

@@ -26,8 +26,8 @@
 *
 * THE SETTLED POINT
 * The transient pass also keeps the point that it ends on, against VCM (settled_ref_* from the
-* nodes, settled_point_* from the devices as point_read.inc reads them), which op_check's point
-* check asks the deck's own point to match.
+* nodes, settled_point_* from the devices as point_read.inc reads them). op_check's point check
+* accepts the deck's own point within its bound of this point or of VCM (op_error.inc).
 if $?settled_pass
 else
   if $?settled_deck
@@ -123,7 +123,7 @@ else
     echo ".nodeset v($settled_name)=$&settled_value" >> nodesets.inc
   end
   if $?settled_pass
-    * The point that the settled transient ends on, against VCM, for op_check's point check.
+    * The point that the settled transient ends on, against VCM, one of op_check's two references.
     let settled_ref = v(xdut.xopen.sump) - v(vcm_src)
     let settled_ref = settled_ref[length(settled_ref) - 1]
     set settled_ref_sump = "$&settled_ref"

@@ -71,7 +71,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup_op.txt op_idd op_vbp op_sump op_sumn op_out op_ramp
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save vdd#branch xdut.xopen.vbp xdut.xopen.sump xdut.xopen.sumn out vdd xdut.settle xdut.settle_out xdut.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal

@@ -51,7 +51,7 @@ set settled_gates
 .include settled_start.inc
 .include op_check.inc
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save out vdd xdut.settle xdut.settle_out xdut.fast
   * With ngspice's default trtol of 7, Gear's steps straddled the flip-flops' internal

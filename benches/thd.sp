@@ -49,7 +49,7 @@ Clin lin 0 100p
 set op_sparse
 .include op_check.inc
 if $op_good = 0
-  echo "operating point: over $op_limit_mv mV from the settled point or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
+  echo "operating point: over $op_limit_mv mV from both VCM and the settled point, or $op_diff_limit_mv mV between the summing nodes, so no figure is printed"
 else
   save out lin vcm_src
 

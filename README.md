@@ -20,7 +20,7 @@ Each electrode drives a 20 pF input capacitor, and a two-stage Miller OTA closes
 
 Every figure below was made by `signoff run` in CI (`.ci/run` on a fresh clone with an empty HOME) on commit 4f8b398. The core (bias reference, OTA with R_C and Cc, capacitor array) is drawn by layout/core.py and simulated from its extraction with wiring capacitances, which is what "extracted core" means in the table. The feedback stacks, hp_bias and the switches are simulated from their SPICE with junction areas and the stacks' n-well diodes (8.8 um² a well), and the control logic as the kit's cells extracted from their layout, without wiring between them. signoff's own wording for these rows is "on the schematic", because part of the whole circuit is not drawn. signoff/core.toml ended in SIGNOFF PASS: zero DRC errors in both decks, LVS matching 98 devices and 12 ports, an area of 86,467 um², and its own row, the core's loop phase margin at 1 pF and 4 pF with each stack as its resistance at tt, 72.5 to 82.2 deg at tt, ss_cold and ff_hot. doc/plots/core_layout.png is a picture of the drawn core, made by layout/plot.py from the GDS that `make layout` builds. signoff/rudbioamp.toml ended in SIGNOFF FAIL. The rows that failed are the specification's closed-loop gain over mismatch, which printed a gain at ff_hot in only 2 of its 20 samples because the other 18 found no point within the benches' 20 mV check, and, of the project's own rows, output_offset_mean and output_offset_sigma at ff_hot for the same cause, cmrr, cmrr_mismatch, the two settle-baseline rows, pumping, pseudo_res_noise and stack_leakage, each on the list. The model bench's three rows (model_thd, ota_gbw, ota_slew) also failed, at tt only, and are not on the list: the model's THD deck found no point at tt, which commit 2e7e954 fixed after this run by starting the model from the transistors' settled state and gmin. Its figures here come from the model bench alone on that commit (run M17 of the datasheet). The control logic's rows come from its Icarus benches and from the stock OpenROAD flow, the model row from the OTA's Verilog-A model fitted at each corner against the extracted core. Of the planted faults, the pair's n-well on VDD was caught by LVS in signoff/core.toml, and the dropped inject and hold interlock, fast left on and the cut start-up leg by the logic bench and the startup row. The tail length typed as its unit count read 0.59 to 1.15 MHz on the OTA gain-bandwidth row, but signoff could not count it as caught, because that row also failed without the fault at tt, for the model bench's failure above; on 2e7e954 the row is met at every corner without the fault (M17). The latest CI run, on aee613d (run C23 of the datasheet, which names the figures it gives), ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/rudbioamp.toml, 28 of its 36 spec items passed and every failure on signoff/pending: the gain over mismatch is now met at every corner (26.006 to 26.013 dB at ff_hot), as are the offset's mean and the model bench's rows, and all four planted faults were caught.
 
-The untrimmed output offset (OUT against VCM at DC, from the ac bench's operating point) over the 20 mismatch samples, per corner, from the same run:
+The untrimmed output offset (OUT against VCM at DC, from the ac bench's operating point, extracted core with the other blocks from their SPICE) over the 20 mismatch samples, per corner, from the same run except where a row names another:
 
 | Corner | Mean (mV) | Standard deviation (mV) | Least (mV) | Greatest (mV) | Without mismatch (mV) |
 |---|---|---|---|---|---|

@@ -209,6 +209,9 @@ Not fixed: output_offset_sigma stays listed at ff_hot (38.3 mV against 5 mV, run
 ## Point check refused the circuit's own offset at ff_hot
 op_check and the analyses' own check accepted a point only within 20 mV of VCM on sump, sumn, OUT and the stacks' midpoints. That bound was meant to refuse the false points of ngspice's transient fallback, but at ff_hot the well drivers' offsets (note above) hold OUT up to 95 mV from VCM, so the check refused the points that the circuit has, ran the whole gmin ladder, and 14 of 20 samples ended near a rail. Fix: the check also accepts a point within the same 20 mV of the point that the settled start's 30 s transient ended on, with the summing nodes still within 5 mV of each other (benches/op_error.inc, point_check.inc). Every sample at ff_hot then converged at 1e-15 S on its first attempt, gain 26.006 to 26.013 dB (run A22). A first version asked for the settled end alone: at ss_cold that transient leaves the summing nodes of samples 1 and 5 still 22 to 24 mV under VCM, where op finds the point, so it refused them and their ladders ran to 1e-12 S (CI run C22); with either reference they converge at 1e-15 S (run A23).
 
+## Logic's own point as nodesets did not make the clocked decks converge
+To end op_check's ladder at tt, a pass between the settled start's held passes and the deck solved the control logic alone at the deck's pins (ngspice's transient op) and handed its 460 inner nodes to the third pass as nodesets, from a node list that rtl/synth_spice.py wrote. The first version also listed a resistor's model name as a node, and ngspice's error on it voided the step run. Fixed, the step bench at tt still failed two attempts at 1e-15 S: the whole circuit did not converge by Newton even from the logic's exact point, which Newton reaches in 12 iterations on the logic alone (Runs outside CI, P11). Fix: none found; the pass was left out, and the ladder stays open (op-gmin).
+
 ## op_check without stepping in the clocked decks
 To shorten the ladder at tt (open item op-gmin), op_check's attempts in the benches with the control logic's transistors were made Newton's iteration alone, then ngspice's 20 ns transient fallback, without gmin and source stepping. At tt the fallback from Newton's last iterate landed within 0.002 mV of the settled start's end and was accepted at 1e-15 S, but in CI run C22 the fallback stopped on a too-small time step in the step bench at ss_cold and in the startup bench's supply-ramp run at tt, which voids a run, and both EN runs found no point. Fix: the steppings are back, as before; the ladder at tt stays open.
 
